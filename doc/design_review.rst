@@ -1,0 +1,155 @@
+=============
+Design review
+=============
+
+The plan for the Banba reference and the mirlaw sizing tool was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed plan gave findings 13 to 17. Finding 11 was rejected. No limit of the specification was eased by any fix.
+
+The numbering, failing cases and severities are those of the design review of the plan. The fixes are in the plan itself (Banba reference and the mirlaw sizing tool).
+
+Only the first build step exists so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py``. The configuration plants two faults, ``guard_ring_removed`` and ``emitter_dropped``. Where a row below says "not built yet", the part named after it will carry the test.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - Mismatch sensitivities wrong, tap and load terms missing
+     - MP2 against MP1 enters with -1.55 (plan 0.46), RB and the tap segments are unlisted and the first-stage load offset is missing, and with them ``size`` predicts 0.6 to 0.9 % where the Monte Carlo gives 1.1 to 1.5 %.
+     - high
+     - ``size`` takes every sensitivity from a core deck with kit devices, one source perturbed at a time. The budget lists all sources, the amplifier load included.
+     - Not built yet. The per-term perturbation checks in ``check`` (each sensitivity within 5 % of a perturbation of the real netlist), and a unit test of the sensitivity step of ``size`` against a hand-solved ideal core.
+   * - 2
+     - Resistive taps cost more area than the SKY130 block has
+     - Holding the tap term to 0.3 % at k = 0.5 takes about 25,000 um2 of res_xhigh_po per divider, and the SKY130 block comes to about 57,000 um2 before wiring.
+     - high
+     - k is kept as close to 1 as the input range allows, because the tap cost grows as (1 - k)/k. SG13G2 uses the hv PMOS pair at k = 1. SKY130 uses the thick PMOS pair at k of about 0.85, which costs about 4,500 um2 per divider. A native NMOS pair for SKY130 was dropped because it leaves its drain only 0.11 V at ss_cold.
+     - Not built yet. The area estimate in ``size``, which fails before writing above 50,000 um2, the area row, and the headroom of the ``dc`` and ``line`` benches at ss_cold.
+   * - 3
+     - SKY130 thick MOS has no model above L = 20.2 um
+     - ``pfet_g5v0d10v5`` at L = 40 um stops with "could not find a valid modelname", and the 50/20 stacks that meet the mirror lines put about 53 pF on G (pole near 7 kHz, about 175 us to settle).
+     - high
+     - Lmax is a kit fact. A long mirror is either a series stack of segments of 20 um or less, drawn alike in schematic and layout, or a source-degenerated device. ``size`` picks the cheaper form that holds the G pole above 17 kHz at ss_cold. The SKY130 characterize unit keeps L at 5 um or less so that areas up to 16 stay in the model.
+     - Not built yet. A ``size`` unit test on a stacked device, and the ``startup`` and ``loop`` benches at ss_cold.
+   * - 4
+     - Parallel npn13G2 cannot share one schematic instance
+     - Q1 and Q2 need 16 and 128 devices on SG13G2 but 1 and 8 on SKY130 under one instance name, and ``m=16`` shares one mismatch draw (sigma(VBE) 2.41 mV against 0.63 mV for 16 separate devices).
+     - high
+     - Parts whose device count differs by kit are per-kit subcircuits typed out by a committed script. Each device is a separate instance, and no subcircuit carries ``m=``.
+     - In part. The SKY130 ``bjt_array`` schematic draws each of its 25 pnp (9 active, 16 dummies) as its own instance, and the lvs check of ``bjt_array`` holds the layout to it, which the ``emitter_dropped`` fault exercises. The shared draw itself is not tested. Not built yet: the characterize test of 1/sqrt(n) scaling over n bipolar units, the script for the per-kit subcircuits, and the SG13G2 array.
+   * - 5
+     - SG13G2 bipolar array fills the block
+     - The 0.4 % bipolar line needs u of about 36, and 25 cells of 36 devices at 47.6 um2 come to about 42,800 um2 before anything else.
+     - high
+     - The dummy ring is one device deep around the 3x3 block of u-device cells (14 x 14 devices, about 9,300 um2 at u = 16). The SG13G2 budget gives the bipolar 0.6 % and the hv MOS less, and ``size`` checks its area estimate. ``characterize`` runs npn13G2 at the few nA per device that the array carries.
+     - Not built yet. The area row on SG13G2, and ``rules/structure.py`` on the SG13G2 ``bjt_array`` once it is drawn.
+   * - 6
+     - Start-up releases at the core's turning point
+     - At ss, -40 C the core stops pulling itself up below about 0.48 uA, and with MP2 0.33 % above MP1 the amplifier reads "current too high" for every VREF below 0.29 V, so a start-up that releases at half of VREF lets the part fall back or chatter.
+     - high
+     - The start-up senses the core current through a copy on G against a sink of about 0.7 times the design current, with hysteresis. The zero_state_mc row holds each of 20 mismatch samples at ss_cold and ff_cold to the zero-state limit.
+     - Not built yet. The zero_state_mc row of the ``startup`` bench, and start-up runs of the crossings outside CI. See also case 1 of the second review below.
+   * - 7
+     - The 30 % proof at 40 samples cannot tell right from wrong
+     - At 40 samples the Monte Carlo sigma lies within 0.78 to 1.22 of its true value (95 %). A predictor missing the amplifier term passes for 82 % of seeds, and a perfect one fails for 2 %.
+     - medium
+     - The 30 % band stays as required. ``check`` prints the 95 % interval of the Monte Carlo sigma beside the ratio and holds each sensitivity within 5 % of a deterministic perturbation of the real netlist. A fresh seed is drawn at each review.
+     - Not built yet. The perturbation checks in ``check``, and a unit test of the interval against a chi-square table value. See also case 3 of the second review below.
+   * - 8
+     - CI exceeds 60 minutes on two cores
+     - ``check --samples 40`` on 7 benches at 5 corners is 1,400 SKY130 decks (107 CPU-minutes of model parsing), 2 cores take four times as long as 8, and ``signoff sim`` empties the sign-off run's folder by default.
+     - high
+     - Monte Carlo runs only on the ``dc`` bench at tt. In CI ``check --from`` reads the samples that the sign-off run left, and a standalone ``check`` writes to ``build/check/<kit>``. The ratio sweep runs by alterparam in one ngspice process. The budget is 53 CPU-minutes (33 minutes on 2 cores).
+     - Not built yet. One whole ``.ci/run`` timed with its processes pinned to two cores, recorded in the project's notes with its commit, before the budget is accepted.
+   * - 9
+     - KLayout LVS keeps shorted dummies
+     - KLayout 0.30.8 with the SG13G2 deck keeps three all-VSS npn13G2 as one device and an all-VDD hv PMOS after ``purge``, and netgen keeps a MOS dummy tied only gate to source whose inner diffusion sits on a signal net.
+     - medium
+     - Every dummy is a tied-off instance in the schematic. A MOS dummy has all four terminals on one net, and each mirror row ends on a source diffusion.
+     - The lvs check of ``bjt_array`` and ``mirror`` in ``signoff run signoff/banba_sky130.toml``, whose schematics draw every dummy as a tied-off instance. The SG13G2 KLayout LVS target is not built yet.
+   * - 10
+     - Operating-point table contradicts the zero-TC ratio
+     - RA = 1.3 MOhm is a ratio of 12 to R0 = 108 kOhm, while the zero-TC formula gives about 10.6 from the kit pnp (secant -1.91 mV/K at 0.5 uA), and the block built as tabled would show about 180 to 350 ppm/C.
+     - low
+     - RA is 1.15 MOhm from the kit slope, and ``size`` recomputes it.
+     - Not built yet. The zero-TC proof in ``check`` (predicted ratio within 5 % of the sweep minimum).
+   * - 11
+     - Spread row said to miss a shifted mean
+     - The claim was that MP3 at half width moves every sample by about -50 % and that a 3sigma row, judging only the width, would pass it.
+     - rejected
+     - No change to the row. The "3sigma" statistic of signoff holds both mean - 3 sigma and mean + 3 sigma against min and max (signoff's help on the specification, the statistics list). A mean of -50 % therefore fails the -3 % to 3 % row. The plan now names MP3 as the halved device.
+     - Not built yet. The ``half_width_mirror`` fault, which must turn vref_spread from pass to fail.
+   * - 12
+     - The loop probe cannot be inserted into an extracted block
+     - signoff puts the extracted netlist in place of the block and lets a deck probe nets but not cut them, so a probe at G works on the schematic only and the phase_margin row could never be measured after extraction.
+     - high
+     - ``loop`` is a ``command`` bench. Its script splits net G of ``$SIGNOFF_NETLIST``, inserts a Tian probe between the two parts (DC unchanged) and runs both AC analyses. Where the cut falls is set by finding 16.
+     - Not built yet. The script's tests on a one-pole loop with a hand-computed phase margin and on a netlist without net G, which must fail, then the phase_margin row at every corner after extraction.
+   * - 13
+     - The two-stage amplifier needs 100 to 150 pF at X on SKY130
+     - At ss_cold with about 19 pF on G, a shunt C_X of 100 pF gives 44 degrees and 150 pF gives 52 degrees (50,000 to 75,000 um2 at 2 fF/um2), and a Miller capacitor from X to G gives only 10 to 17 degrees.
+     - high
+     - MN5 is source-degenerated to about 0.2 to 0.3 of MPD's transconductance, which brings C_X to about 10 to 15 pF. The Miller option is dropped. ``size`` computes C_X and counts its area, and the layout may place it over other cells.
+     - Not built yet. The phase_margin row at every corner after extraction, and the area row. See also case 2 of the second review below.
+   * - 14
+     - Start-up from zero cannot charge X within 100 us
+     - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
+     - high
+     - While the core current is below the sink, the start-up also charges X toward a replica of MN5's gate voltage. C_X is sized so that X reaches its operating point within about 30 us.
+     - Not built yet. The startup_time, zero_state and zero_state_mc rows of the ``startup`` bench at ss_cold and ff_cold.
+   * - 15
+     - The G-pole rule contradicts the current table
+     - With 0.6 uA for amplifier and start-up and 0.5 uA of it in the pair, MPD gets at most 0.1 uA, and at gm/ID of 8.3 with 19 pF on G the pole sits at 7.4 kHz, below 17 kHz.
+     - medium
+     - MPD carries at least 0.25 uA per 19 pF on G, and the current table carries it (about 0.9 uA for amplifier and start-up, 3.9 uA in total at 27 C).
+     - Not built yet. The G-pole check in ``size``, the supply_current row, and the ``loop`` and ``startup`` benches.
+   * - 16
+     - The loop cut through MPD's diode misreads the margin
+     - A cut at the gate terminals separates MPD's gate from its drain, and the bench then reads 101.5 dB and 65.5 kHz where a probe in MN5's drain reads 57.2 dB and 8.6 kHz, and about 90 degrees on loops whose true margin is 32 to 63 degrees.
+     - medium
+     - The cut separates the NMOS drain and capacitor terminals on G (MN5 and the start-up pull-down) from every PMOS terminal, and MPD's gate-drain tie stays whole.
+     - Not built yet. The loop script's test on a diode inner loop inside an outer loop of known margin.
+   * - 17
+     - Amplifier sensitivity twice too high, area not allocated by the law of area
+     - At tt and k = 0.85, 1 mV in series with the amplifier input moves VREF by 1.185 %, about 1.0 % per mV at k = 1 rather than 2, and the wrong value would give the pair and load 60,600 um2 instead of about 15,400 um2.
+     - medium
+     - The budget table is corrected. ``size`` spends area by the law of area (A_i proportional to K_i, total (sum of K_i)^2 / sigma^2) and prints the split it chose.
+     - Not built yet. The hand-solved unit test of ``size`` (each sensitivity within 5 %, and the optimal split against a hand-computed two-source case), and the perturbation checks in ``check``.
+
+Cases from a second review
+==========================
+
+Three more cases were raised against the plan. Nothing was simulated for them. Each one bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17), and each stays open under its own pending row until its rule is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 35 33 15
+
+   * - #
+     - Case
+     - Failing case
+     - Rule to hold
+     - Status
+   * - 1
+     - Both start-up rows pass a circuit that never starts
+     - At ss_cold a mismatch sample's start-up can release at 0.45 of the design current and leave the core near VREF = 0.27 V. Against that sample's own wrong operating point, zero_err_pct reads 0 % and t_settle_us settles around the wrong value. A signed error reads -55 % or -100 % and passes a row that has only a maximum.
+     - In the ``startup`` bench, zero_err_pct is the absolute error at 100 us against the design VREF. The bench fails unless its ``dc`` reference value is itself within 10 % of the design VREF.
+     - Not built yet. Pending row ``mirlaw:miss:startup_dead_pass``.
+   * - 2
+     - MN5's degeneration eats its headroom at ss_cold
+     - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
+     - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
+     - Not built yet. Pending row ``mirlaw:miss:mn5_headroom_ss_cold``.
+   * - 3
+     - CI never runs the perturbation checks
+     - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.
+     - ``check --from`` runs the perturbation decks as well, and their time is budgeted in CI. One more perturbation is added on a first-stage load device (1 mV in series with its gate).
+     - Not built yet. Pending row ``mirlaw:miss:check_perturbation_ci``.
