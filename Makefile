@@ -39,3 +39,26 @@ test: cases
 
 clean:
 	rm -rf build
+
+# COEFFICIENT TABLES
+# Long runs (200 samples each); the tables are committed.
+TABLES := tables/sky130A/pfet_g5v0d10v5.tcl tables/sky130A/nfet_g5v0d10v5.tcl \
+	tables/sky130A/pnp_05v5.tcl tables/sky130A/res_xhigh_po.tcl \
+	tables/ihp-sg13g2/sg13_hv_pmos.tcl tables/ihp-sg13g2/sg13_hv_nmos.tcl \
+	tables/ihp-sg13g2/npn13G2.tcl tables/ihp-sg13g2/rppd.tcl
+
+.PHONY: tables
+tables: $(TABLES)
+
+tables/%.tcl:
+	bin/mirlaw characterize -kit $(word 1,$(subst /, ,$*)) -dev $(word 2,$(subst /, ,$*)) -samples 200 -seed 1
+
+# SHORT CHARACTERIZE RUNS
+# 20 samples of one device per kit, held against the committed tables.
+.PHONY: characterize-short test-fit
+characterize-short:
+	tclsh tools/characterize_short.tcl sky130A pfet_g5v0d10v5 20 5
+	tclsh tools/characterize_short.tcl ihp-sg13g2 sg13_hv_pmos 20 5
+
+test-fit:
+	tclsh tests/all.tcl characterize

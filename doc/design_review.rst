@@ -6,7 +6,7 @@ The plan for the Banba reference and the mirlaw sizing tool was reviewed before 
 
 The numbering, failing cases and severities are those of the design review of the plan. The fixes are in the plan itself (Banba reference and the mirlaw sizing tool).
 
-Only the first build step exists so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py``. The configuration plants two faults, ``guard_ring_removed`` and ``emitter_dropped``. Where a row below says "not built yet", the part named after it will carry the test.
+Two build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py`` and the tests of ``mirlaw characterize``. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
 
 Findings
 ========
@@ -38,19 +38,19 @@ Findings
      - ``pfet_g5v0d10v5`` at L = 40 um stops with "could not find a valid modelname", and the 50/20 stacks that meet the mirror lines put about 53 pF on G (pole near 7 kHz, about 175 us to settle).
      - high
      - Lmax is a kit fact. A long mirror is either a series stack of segments of 20 um or less, drawn alike in schematic and layout, or a source-degenerated device. ``size`` picks the cheaper form that holds the G pole above 17 kHz at ss_cold. The SKY130 characterize unit keeps L at 5 um or less so that areas up to 16 stay in the model.
-     - Not built yet. A ``size`` unit test on a stacked device, and the ``startup`` and ``loop`` benches at ss_cold.
+     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. Not built yet: a ``size`` unit test on a stacked device, and the ``startup`` and ``loop`` benches at ss_cold.
    * - 4
      - Parallel npn13G2 cannot share one schematic instance
      - Q1 and Q2 need 16 and 128 devices on SG13G2 but 1 and 8 on SKY130 under one instance name, and ``m=16`` shares one mismatch draw (sigma(VBE) 2.41 mV against 0.63 mV for 16 separate devices).
      - high
      - Parts whose device count differs by kit are per-kit subcircuits typed out by a committed script. Each device is a separate instance, and no subcircuit carries ``m=``.
-     - In part. The SKY130 ``bjt_array`` schematic draws each of its 25 pnp (9 active, 16 dummies) as its own instance, and the lvs check of ``bjt_array`` holds the layout to it, which the ``emitter_dropped`` fault exercises. The shared draw itself is not tested. Not built yet: the characterize test of 1/sqrt(n) scaling over n bipolar units, the script for the per-kit subcircuits, and the SG13G2 array.
+     - In part. The SKY130 ``bjt_array`` schematic draws each of its 25 pnp (9 active, 16 dummies) as its own instance, and the lvs check of ``bjt_array`` holds the layout to it, which the ``emitter_dropped`` fault exercises. The characterize tests ``deck-bipolar-separate`` (a bipolar unit of area 4 is four instances, no ``m`` or Nx) and ``card-bipolar-area`` (the committed pnp_05v5 and npn13G2 tables follow the law of area over 1, 4 and 16 devices) cover the shared draw. Not built yet: the script for the per-kit subcircuits of the block, and the SG13G2 array.
    * - 5
      - SG13G2 bipolar array fills the block
      - The 0.4 % bipolar line needs u of about 36, and 25 cells of 36 devices at 47.6 um2 come to about 42,800 um2 before anything else.
      - high
      - The dummy ring is one device deep around the 3x3 block of u-device cells (14 x 14 devices, about 9,300 um2 at u = 16). The SG13G2 budget gives the bipolar 0.6 % and the hv MOS less, and ``size`` checks its area estimate. ``characterize`` runs npn13G2 at the few nA per device that the array carries.
-     - Not built yet. The area row on SG13G2, and ``rules/structure.py`` on the SG13G2 ``bjt_array`` once it is drawn.
+     - In part. The characterize test ``card-npn-few-na`` holds that the committed npn13G2 table carries 8 nA per device. Not built yet: the area row on SG13G2, and ``rules/structure.py`` on the SG13G2 ``bjt_array`` once it is drawn.
    * - 6
      - Start-up releases at the core's turning point
      - At ss, -40 C the core stops pulling itself up below about 0.48 uA, and with MP2 0.33 % above MP1 the amplifier reads "current too high" for every VREF below 0.29 V, so a start-up that releases at half of VREF lets the part fall back or chatter.

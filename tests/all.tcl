@@ -20,7 +20,12 @@ proc ::test {name args} {
     }
 }
 
-foreach file [lsort [glob -directory $here *.test]] {
+# An optional argument names the one test file to run.
+set pattern *.test
+if {[llength $argv] > 0} {
+    set pattern [lindex $argv 0].test
+}
+foreach file [lsort [glob -directory $here $pattern]] {
     source $file
 }
 

@@ -1,0 +1,440 @@
+# CHARACTERIZE
+
+proc mirlaw::characterize {args} {
+    variable root
+    set options [options $args {kit "" dev "" currents "" areas "" samples 200 seed 1 out ""}]
+    set kit [kit [dict get $options kit]]
+    set kit_name [dict get $kit name]
+    set name [dict get $options dev]
+    set device [device $kit $name]
+    foreach key {currents areas} {
+        if {[dict get $options $key] eq ""} {
+            dict set options $key [dict get $device $key]
+        }
+    }
+    set samples [dict get $options samples]
+    set seed [dict get $options seed]
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "-samples must be an integer of at least 2, got '$samples'"
+    }
+    if {![string is integer -strict $seed]} {
+        error "-seed must be an integer, got '$seed'"
+    }
+    set currents [lmap current [dict get $options currents] {spice_number $current}]
+    set areas [dict get $options areas]
+    set units [unit_pairs $kit $device $areas]
+    set out [dict get $options out]
+    if {$out eq ""} {
+        set out [file join $root tables $kit_name $name.tcl]
+    }
+
+    # Decks and runs
+    set folder [file join $root build characterize $kit_name $name]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [run_ngspice $kit $folder mismatch \
+        [mismatch_deck $kit $device $name $units $currents $samples $seed] $samples]
+    set nominal [run_ngspice $kit $folder nominal [nominal_deck $kit $device $name $units $currents] 0]
+    set data [parse_samples $lines $currents $units $samples]
+    set gm_id [parse_nominal $nominal $currents]
+
+    # Fit per current
+    set table [dict create]
+    foreach current $currents {
+        set points {}
+        set left_out {}
+        set didi_points {}
+        set dv_points {}
+        foreach unit $units {
+            set area [dict get $unit wl]
+            set values [dict get $data $current $area]
+            set failed [expr {$samples - [llength [dict get $values didi]]}]
+            if {$failed > 0} {
+                puts stderr "mirlaw characterize: [format %g $current] A, area $area um2: $failed of $samples samples failed, point left out"
+                lappend left_out [list area $area failed $failed]
+                continue
+            }
+            set didi_sigma [sigma [dict get $values didi]]
+            set dv_sigma [sigma [dict get $values dv]]
+            lappend didi_points [list $area $didi_sigma]
+            lappend dv_points [list $area $dv_sigma]
+            lappend points [dict create area $area samples $samples \
+                didi_sigma $didi_sigma didi_mean [mean [dict get $values didi]] \
+                dv_sigma $dv_sigma dv_mean [mean [dict get $values dv]]]
+        }
+        if {[llength $points] < 2} {
+            error "only [llength $points] good points at [format %g $current] A, a fit needs two"
+        }
+        dict set table $current [dict create gm_id [dict get $gm_id $current] \
+            didi [fit_area $didi_points] dv [fit_area $dv_points] points $points left_out $left_out]
+    }
+
+    # The fit is trusted only after the self-test.
+    if {[catch {selftest} problem]} {
+        error "no table written, the fit failed its self-test: $problem"
+    }
+    set command "bin/mirlaw characterize -kit $kit_name -dev $name -currents [list [dict get $options currents]] -areas [list $areas] -samples $samples -seed $seed"
+    write_table $out $command [dict create kit $kit_name device $name \
+        subckt [dict get $device subckt] samples $samples seed $seed \
+        ngspice [ngspice_version] units $units currents $table]
+    puts "mirlaw characterize: wrote $out"
+    foreach current $currents {
+        set entry [dict get $table $current]
+        puts [format "  %8s A  A(dI/I) %.4g %%um  A(dV) %.4g mV um  gm/ID %.3g /V" \
+            [format %g $current] [dict get $entry didi A] [dict get $entry dv A] [dict get $entry gm_id]]
+    }
+}
+
+# The unit pairs of each area: instance sizes or device counts, and WL.
+proc mirlaw::unit_pairs {kit device areas} {
+    if {[llength $areas] < 2} {
+        error "at least two areas are needed, got '$areas'"
+    }
+    set units {}
+    foreach area $areas {
+        if {![string is double -strict $area] || $area <= 0} {
+            error "an area is a positive number, got '$area'"
+        }
+        switch [dict get $device kind] {
+            pmos - nmos - resistor {
+                set width [expr {[dict get $device width] * sqrt($area)}]
+                set length [expr {[dict get $device length] * sqrt($area)}]
+                if {[dict exists $device lmax] && $length > [dict get $device lmax]} {
+                    error "area $area needs L = [format %.2f $length] um, over the model limit of [dict get $device lmax] um"
+                }
+                lappend units [dict create area $area count 1 \
+                    width [format %.4f $width] length [format %.4f $length] \
+                    wl [format %.4f [expr {$width * $length}]]]
+            }
+            pnp - npn {
+                if {![string is integer -strict $area]} {
+                    error "a bipolar area is a device count, got '$area'"
+                }
+                lappend units [dict create area $area count $area \
+                    wl [format %.4f [expr {$area * [dict get $device emitter_area]}]]]
+            }
+            default {
+                error "unknown device kind [dict get $device kind]"
+            }
+        }
+    }
+    return $units
+}
+
+# One device instance of a unit, pins given in the kit's order.
+proc mirlaw::instance {kit device unit name nodes} {
+    set scale [dict get $kit scale]
+    set subckt [dict get $device subckt]
+    set text ""
+    switch [dict get $device kind] {
+        pmos - nmos - resistor {
+            append text "X$name $nodes $subckt w=[dict get $unit width]$scale l=[dict get $unit length]$scale\n"
+        }
+        pnp - npn {
+            # Separate devices: m or Nx would share one mismatch draw.
+            for {set copy 1} {$copy <= [dict get $unit count]} {incr copy} {
+                append text "X${name}_$copy $nodes $subckt\n"
+            }
+        }
+    }
+    return $text
+}
+
+# Pin templates of each kind, in the kit's pin order (MOS d g s b, pnp c b e,
+# npn c b e bn, resistor plus minus bulk). The mirror input is a diode whose
+# output current runs through ammeter vc between %c and its node; the mirror
+# output has its output terminal held at the input's voltage through vm and
+# the source e; the offset pair is two diodes fed with equal currents.
+namespace eval mirlaw {
+    variable templates
+}
+set mirlaw::templates {
+    pmos {input {%c %g vdd vdd} sense {%c %g} output {%d %g vdd vdd} meter {%d %h}
+          diode {%n %n vdd vdd} feed {%n 0}}
+    nmos {input {%c %g 0 0} sense {%c %g} output {%d %g 0 0} meter {%d %h}
+          diode {%n %n 0 0} feed {vdd %n}}
+    resistor {input {%c 0 0} sense {%g %c} output {%d 0 0} meter {%d %h}
+          diode {%n 0 0} feed {vdd %n}}
+    npn {input {%c %g 0 0} sense {%g %c} output {%d %g 0 0} meter {%d %h}
+          diode {%n %n 0 0} feed {vdd %n}}
+    pnp {input {%c 0 %g} sense {%c 0} output {%d 0 %h} meter {%d 0}
+          diode {0 0 %n} feed {vdd %n}}
+}
+
+proc mirlaw::pins {device role nodes} {
+    variable templates
+    return [string map $nodes [dict get $templates [dict get $device kind] $role]]
+}
+
+# The unit pairs: a mirror (equal gate or base voltage, output held at the
+# input's voltage) and an offset pair (equal current), all fed from one
+# master current.
+proc mirlaw::pair_netlist {kit device units} {
+    set text "vdd vdd 0 [dict get $kit supply]\nimaster 0 nm dc 1e-9\nvsense nm 0 0\n"
+    set index 0
+    foreach unit $units {
+        incr index
+        set nodes [list %c c$index %g g$index %d d$index %h h$index]
+        append text "* area [dict get $unit area], WL [dict get $unit wl] um2\n"
+        append text [instance $kit $device $unit a$index [pins $device input $nodes]]
+        append text "vc$index [pins $device sense $nodes] 0\n"
+        append text "fa$index [pins $device feed [list %n g$index]] vsense 1\n"
+        append text [instance $kit $device $unit b$index [pins $device output $nodes]]
+        append text "vm$index [pins $device meter $nodes] 0\ne$index h$index 0 g$index 0 1\n"
+        foreach side {p q} {
+            set node [list %n $side$index]
+            append text [instance $kit $device $unit $side$index [pins $device diode $node]]
+            append text "f$side$index [pins $device feed $node] vsense 1\n"
+        }
+    }
+    return $text
+}
+
+proc mirlaw::library_lines {kit corner} {
+    set text ""
+    foreach entry [dict get $kit models $corner] {
+        lassign $entry path section
+        append text ".lib [kit_path $path] $section\n"
+    }
+    return $text
+}
+
+# Each sample re-parses the models with mc_source, so one process serves
+# every sample. Each current of a sample prints one line.
+proc mirlaw::mismatch_deck {kit device name units currents samples seed} {
+    set text "* mirlaw characterize [dict get $kit name] $name, unit pairs under mismatch\n"
+    append text [library_lines $kit mismatch]
+    append text [pair_netlist $kit $device $units]
+    append text ".control\nset num_threads=1\nsetseed $seed\nrepeat $samples\n"
+    append text "mc_source\necho mirlaw sample\nforeach current [join $currents]\n"
+    append text "alter imaster dc = \$current\nop\n"
+    set fields {}
+    for {set index 1} {$index <= [llength $units]} {incr index} {
+        append text "let didi$index = 100 * (abs(vm$index#branch) / abs(vc$index#branch) - 1)\n"
+        append text "let dv$index = 1000 * (v(q$index) - v(p$index))\n"
+        lappend fields "\$&didi$index \$&dv$index"
+    }
+    append text "echo mirlaw point \$current [join $fields]\ndestroy all\nend\nend\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# Nominal models: gm/ID of the first unit from a 1 % step of its current.
+proc mirlaw::nominal_deck {kit device name units currents} {
+    set unit [lindex $units 0]
+    set text "* mirlaw characterize [dict get $kit name] $name, gm/ID of the unit\n"
+    append text [library_lines $kit nominal]
+    append text "vdd vdd 0 [dict get $kit supply]\nimaster 0 nm dc 1e-9\nvsense nm 0 0\n"
+    append text [instance $kit $device $unit a [pins $device diode {%n g}]]
+    append text "fa [pins $device feed {%n g}] vsense 1\n"
+    append text [instance $kit $device $unit b [pins $device diode {%n k}]]
+    append text "fb [pins $device feed {%n k}] vsense 1.01\n"
+    append text ".control\nset num_threads=1\nforeach current [join $currents]\n"
+    append text "alter imaster dc = \$current\nop\nlet gm_id = ln(1.01) / abs(v(k) - v(g))\n"
+    append text "echo mirlaw nominal \$current \$&gm_id\ndestroy all\nend\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# Runs one deck in its folder and returns its output lines. With a sample
+# count, prints progress as the samples come.
+proc mirlaw::run_ngspice {kit folder name deck samples} {
+    global env
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    set init [kit_path [dict get $kit spiceinit]]
+    if {![file exists $init]} {
+        error "the kit's ngspice init file $init is missing"
+    }
+    file copy -force $init [file join $folder .spiceinit]
+    foreach {key value} [dict get $kit environment] {
+        set env($key) $value
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+
+    set here [pwd]
+    cd $folder
+    # Messages on stderr come unbuffered and would split the lines on stdout,
+    # so they go to a file of their own.
+    set pipe [open [list | ngspice -b $name.sp 2> $name.err] r]
+    cd $here
+    set lines {}
+    set count 0
+    set step [expr {max(1, $samples / 10)}]
+    while {[gets $pipe line] >= 0} {
+        lappend lines $line
+        if {$line eq "mirlaw sample"} {
+            incr count
+            if {$samples > 0 && ($count % $step == 0 || $count == $samples)} {
+                puts stderr "mirlaw characterize: sample $count of $samples"
+            }
+        }
+    }
+    set log [open [file join $folder $name.log] w]
+    puts $log [join $lines \n]
+    close $log
+    if {[catch {close $pipe} problem]} {
+        error "ngspice failed on $path: [lindex [split $problem \n] 0] (logs in $folder/$name.log and $name.err)"
+    }
+    return $lines
+}
+
+# Collects the samples per current and area. A line that cannot be read
+# leaves its sample out of that point, and a missing sample is never filled.
+proc mirlaw::parse_samples {lines currents units samples} {
+    set data [dict create]
+    foreach current $currents {
+        foreach unit $units {
+            dict set data $current [dict get $unit wl] [dict create didi {} dv {}]
+        }
+    }
+    set sample 0
+    foreach line $lines {
+        if {$line eq "mirlaw sample"} {
+            incr sample
+            continue
+        }
+        if {![string match "mirlaw point *" $line]} {
+            continue
+        }
+        set fields [lrange $line 2 end]
+        set current [match_current [lindex $fields 0] $currents]
+        set values [lrange $fields 1 end]
+        if {$current eq "" || [llength $values] != 2 * [llength $units]} {
+            continue
+        }
+        foreach unit $units {didi dv} $values {
+            if {![string is double -strict $didi] || ![string is double -strict $dv]} {
+                continue
+            }
+            set point [dict get $data $current [dict get $unit wl]]
+            dict lappend point didi $didi
+            dict lappend point dv $dv
+            dict set data $current [dict get $unit wl] $point
+        }
+    }
+    if {$sample != $samples} {
+        error "ngspice ran $sample of $samples samples"
+    }
+    return $data
+}
+
+proc mirlaw::match_current {text currents} {
+    if {![string is double -strict $text]} {
+        return ""
+    }
+    foreach current $currents {
+        if {abs($text - $current) <= 1e-6 * $current} {
+            return $current
+        }
+    }
+    return ""
+}
+
+proc mirlaw::parse_nominal {lines currents} {
+    set result [dict create]
+    foreach line $lines {
+        if {[string match "mirlaw nominal *" $line]} {
+            lassign [lrange $line 2 end] text value
+            set current [match_current $text $currents]
+            if {$current ne "" && [string is double -strict $value]} {
+                dict set result $current $value
+            }
+        }
+    }
+    foreach current $currents {
+        if {![dict exists $result $current]} {
+            error "no nominal gm/ID at [format %g $current] A"
+        }
+    }
+    return $result
+}
+
+proc mirlaw::ngspice_version {} {
+    catch {exec ngspice -v} output
+    if {[regexp {(ngspice-[0-9A-Za-z.+-]+)} $output -> version]} {
+        return $version
+    }
+    error "cannot read the ngspice version"
+}
+
+proc mirlaw::write_table {path command table} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# Generated by mirlaw characterize: $command"
+    dict for {key value} $table {
+        if {$key ne "currents"} {
+            puts $handle [list $key $value]
+        }
+    }
+    puts $handle "currents \{"
+    dict for {current entry} [dict get $table currents] {
+        puts $handle "    [format %g $current] \{"
+        dict for {key value} $entry {
+            puts $handle "        [list $key $value]"
+        }
+        puts $handle "    \}"
+    }
+    puts $handle "\}"
+    close $handle
+}
+
+# A table as a dict; a missing or garbled table is an error.
+proc mirlaw::read_table {path} {
+    if {![file exists $path]} {
+        error "coefficient table $path not found"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set body [regsub -all -line {^#.*$} $text ""]
+    if {[catch {dict size $body}] || ![dict exists $body currents] || ![dict exists $body kit]} {
+        error "coefficient table $path is garbled"
+    }
+    return $body
+}
+
+# Holds a short run against a committed table: at every current and area,
+# the ratio of the two sigmas must lie in the interval that sampling alone
+# gives at the given confidence (both sample counts counted). Returns one
+# row per point and figure, and whether all rows pass.
+proc mirlaw::compare_tables {committed short {confidence 0.99}} {
+    set rows {}
+    set pass 1
+    lassign [sigma_interval [dict get $short samples] $confidence] short_low short_high
+    lassign [sigma_interval [dict get $committed samples] $confidence] long_low long_high
+    set low [expr {$short_low / $long_high}]
+    set high [expr {$short_high / $long_low}]
+    dict for {current entry} [dict get $short currents] {
+        set match ""
+        foreach key [dict keys [dict get $committed currents]] {
+            if {abs($key - $current) <= 1e-6 * $current} {
+                set match $key
+            }
+        }
+        if {$match eq ""} {
+            error "the committed table has no current [format %g $current]"
+        }
+        set reference [dict get $committed currents $match points]
+        foreach point [dict get $entry points] {
+            set found ""
+            foreach candidate $reference {
+                if {abs([dict get $candidate area] - [dict get $point area]) < 1e-6} {
+                    set found $candidate
+                }
+            }
+            if {$found eq ""} {
+                error "the committed table has no area [dict get $point area] at [format %g $current] A"
+            }
+            foreach figure {didi dv} {
+                set ratio [expr {[dict get $point ${figure}_sigma] / [dict get $found ${figure}_sigma]}]
+                set ok [expr {$ratio >= $low && $ratio <= $high}]
+                set pass [expr {$pass && $ok}]
+                lappend rows [list [format %g $current] [dict get $point area] $figure $ratio $ok]
+            }
+        }
+    }
+    return [dict create pass $pass low $low high $high rows $rows]
+}
