@@ -5,11 +5,11 @@ BUILD := build/sky130
 CELLS := bjt_array mirror
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 TOOL_HOME := $(CURDIR)/build/home
-LAYOUT_SOURCES := layout/cells.tcl layout/$(KIT).tcl layout/build.tcl
+LAYOUT_SOURCES := layout/cells.tcl layout/$(KIT).tcl layout/$(KIT)_sizes.tcl layout/build.tcl
 
 .PHONY: all netlists structure cases test clean
 
-all: $(CELLS:%=$(BUILD)/%.gds)
+all: $(CELLS:%=$(BUILD)/%.gds) $(BUILD)/banba.spice $(BUILD)/benches/dc.spice $(BUILD)/benches/tc.spice
 
 # LAYOUT
 $(BUILD)/%.gds: $(LAYOUT_SOURCES)
@@ -23,6 +23,18 @@ $(BUILD)/%.gds: $(LAYOUT_SOURCES)
 # SCHEMATICS
 netlists:
 	tclsh netlist/cells.tcl $(KIT)
+
+XSCHEM := HOME=$(TOOL_HOME) xschem -n -s -q -x --rcfile xschem/$(KIT)/xschemrc
+SYMBOLS := $(wildcard xschem/symbols/$(KIT)/*.sym) xschem/banba.sym
+
+$(BUILD)/banba.spice: xschem/banba.sch $(SYMBOLS) netlist/$(KIT)/pstack.spice
+	@mkdir -p $(BUILD) $(TOOL_HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD) -N banba.xschem.spice $<
+	cat $(BUILD)/banba.xschem.spice netlist/$(KIT)/pstack.spice > $@
+
+$(BUILD)/benches/%.spice: xschem/benches/%.sch xschem/banba.sym
+	@mkdir -p $(BUILD)/benches $(TOOL_HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(BUILD)/benches -N $*.spice $<
 
 # STRUCTURE CHECK
 structure: all

@@ -6,7 +6,7 @@ The plan for the Banba reference and the mirlaw sizing tool was reviewed before 
 
 The numbering, failing cases and severities are those of the design review of the plan. The fixes are in the plan itself (Banba reference and the mirlaw sizing tool).
 
-Two build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py`` and the tests of ``mirlaw characterize``. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
+Three build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py`` and the tests of ``mirlaw characterize`` and ``mirlaw size``. The ``dc`` and ``tc`` benches hold the SKY130 schematic of the block to its first rows. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
 
 Findings
 ========
@@ -26,19 +26,19 @@ Findings
      - MP2 against MP1 enters with -1.55 (plan 0.46), RB and the tap segments are unlisted and the first-stage load offset is missing, and with them ``size`` predicts 0.6 to 0.9 % where the Monte Carlo gives 1.1 to 1.5 %.
      - high
      - ``size`` takes every sensitivity from a core deck with kit devices, one source perturbed at a time. The budget lists all sources, the amplifier load included.
-     - Not built yet. The per-term perturbation checks in ``check`` (each sensitivity within 5 % of a perturbation of the real netlist), and a unit test of the sensitivity step of ``size`` against a hand-solved ideal core.
+     - In part. The size tests ``size-sensitivity-*`` hold each of the eleven sensitivities of the tool's core-deck step within 5 % of a hand solution of an ideal core. Not built yet: the per-term perturbation checks in ``check`` (each sensitivity within 5 % of a perturbation of the real netlist).
    * - 2
      - Resistive taps cost more area than the SKY130 block has
      - Holding the tap term to 0.3 % at k = 0.5 takes about 25,000 um2 of res_xhigh_po per divider, and the SKY130 block comes to about 57,000 um2 before wiring.
      - high
      - k is kept as close to 1 as the input range allows, because the tap cost grows as (1 - k)/k. SG13G2 uses the hv PMOS pair at k = 1. SKY130 uses the thick PMOS pair at k of about 0.85, which costs about 4,500 um2 per divider. A native NMOS pair for SKY130 was dropped because it leaves its drain only 0.11 V at ss_cold.
-     - Not built yet. The area estimate in ``size``, which fails before writing above 50,000 um2, the area row, and the headroom of the ``dc`` and ``line`` benches at ss_cold.
+     - In part. ``size`` picks k from the input range at ss_cold (0.89 on SKY130) and fails before writing above 50,000 um2 (test ``area-limit-just-past``). The ``dc`` bench holds vref_sub1v on the schematic at ss_cold. Not built yet: the area row on a layout, and the ``line`` bench.
    * - 3
      - SKY130 thick MOS has no model above L = 20.2 um
      - ``pfet_g5v0d10v5`` at L = 40 um stops with "could not find a valid modelname", and the 50/20 stacks that meet the mirror lines put about 53 pF on G (pole near 7 kHz, about 175 us to settle).
      - high
      - Lmax is a kit fact. A long mirror is either a series stack of segments of 20 um or less, drawn alike in schematic and layout, or a source-degenerated device. ``size`` picks the cheaper form that holds the G pole above 17 kHz at ss_cold. The SKY130 characterize unit keeps L at 5 um or less so that areas up to 16 stay in the model.
-     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. Not built yet: a ``size`` unit test on a stacked device, and the ``startup`` and ``loop`` benches at ss_cold.
+     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. ``size`` draws the mirror as series stacks of 20 um segments and prints the G pole, and the mirror cell's lvs holds the stacked row. Not built yet: the ``startup`` and ``loop`` benches at ss_cold, and the degenerated mirror form (pending row ``mirlaw:miss:size_mirror_degeneration``).
    * - 4
      - Parallel npn13G2 cannot share one schematic instance
      - Q1 and Q2 need 16 and 128 devices on SG13G2 but 1 and 8 on SKY130 under one instance name, and ``m=16`` shares one mismatch draw (sigma(VBE) 2.41 mV against 0.63 mV for 16 separate devices).
@@ -80,7 +80,7 @@ Findings
      - RA = 1.3 MOhm is a ratio of 12 to R0 = 108 kOhm, while the zero-TC formula gives about 10.6 from the kit pnp (secant -1.91 mV/K at 0.5 uA), and the block built as tabled would show about 180 to 350 ppm/C.
      - low
      - RA is 1.15 MOhm from the kit slope, and ``size`` recomputes it.
-     - Not built yet. The zero-TC proof in ``check`` (predicted ratio within 5 % of the sweep minimum).
+     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130), and the tc_box row is met on the schematic at every corner. Not built yet: the zero-TC proof in ``check`` (predicted ratio within 5 % of the sweep minimum).
    * - 11
      - Spread row said to miss a shifted mean
      - The claim was that MP3 at half width moves every sample by about -50 % and that a 3sigma row, judging only the width, would pass it.
@@ -98,19 +98,19 @@ Findings
      - At ss_cold with about 19 pF on G, a shunt C_X of 100 pF gives 44 degrees and 150 pF gives 52 degrees (50,000 to 75,000 um2 at 2 fF/um2), and a Miller capacitor from X to G gives only 10 to 17 degrees.
      - high
      - MN5 is source-degenerated to about 0.2 to 0.3 of MPD's transconductance, which brings C_X to about 10 to 15 pF. The Miller option is dropped. ``size`` computes C_X and counts its area, and the layout may place it over other cells.
-     - Not built yet. The phase_margin row at every corner after extraction, and the area row. See also case 2 of the second review below.
+     - In part. ``size`` computes C_X (11.6 pF on SKY130) and counts it in the area estimate. The ss_cold headroom holds MN5's degeneration to a gm ratio of 1.15 (pending row ``mirlaw:miss:mn5_gm_ratio``). Not built yet: the phase_margin row at every corner after extraction, and the area row. See also case 2 of the second review below.
    * - 14
      - Start-up from zero cannot charge X within 100 us
      - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
      - high
      - While the core current is below the sink, the start-up also charges X toward a replica of MN5's gate voltage. C_X is sized so that X reaches its operating point within about 30 us.
-     - Not built yet. The startup_time, zero_state and zero_state_mc rows of the ``startup`` bench at ss_cold and ff_cold.
+     - Not built yet. The schematic carries the charging device (MSX, on while the start-up is active). The startup_time, zero_state and zero_state_mc rows of the ``startup`` bench at ss_cold and ff_cold are not built.
    * - 15
      - The G-pole rule contradicts the current table
      - With 0.6 uA for amplifier and start-up and 0.5 uA of it in the pair, MPD gets at most 0.1 uA, and at gm/ID of 8.3 with 19 pF on G the pole sits at 7.4 kHz, below 17 kHz.
      - medium
      - MPD carries at least 0.25 uA per 19 pF on G, and the current table carries it (about 0.9 uA for amplifier and start-up, 3.9 uA in total at 27 C).
-     - Not built yet. The G-pole check in ``size``, the supply_current row, and the ``loop`` and ``startup`` benches.
+     - In part. ``size`` sets MPD to at least 0.25 uA per 19 pF on G (0.5 uA for 8.9 pF on SKY130, G pole 34 kHz at tt), and supply_current is met on the schematic at ss_hot and ff_hot. Not built yet: the ``loop`` and ``startup`` benches.
    * - 16
      - The loop cut through MPD's diode misreads the margin
      - A cut at the gate terminals separates MPD's gate from its drain, and the bench then reads 101.5 dB and 65.5 kHz where a probe in MN5's drain reads 57.2 dB and 8.6 kHz, and about 90 degrees on loops whose true margin is 32 to 63 degrees.
@@ -122,12 +122,12 @@ Findings
      - At tt and k = 0.85, 1 mV in series with the amplifier input moves VREF by 1.185 %, about 1.0 % per mV at k = 1 rather than 2, and the wrong value would give the pair and load 60,600 um2 instead of about 15,400 um2.
      - medium
      - The budget table is corrected. ``size`` spends area by the law of area (A_i proportional to K_i, total (sum of K_i)^2 / sigma^2) and prints the split it chose.
-     - Not built yet. The hand-solved unit test of ``size`` (each sensitivity within 5 %, and the optimal split against a hand-computed two-source case), and the perturbation checks in ``check``.
+     - In part. The size tests ``size-sensitivity-*`` (ideal core, each within 5 %), ``split-two-sources`` and ``split-two-sources-reversed`` (24 and 12 um2 of 36 um2 in either order). Not built yet: the perturbation checks in ``check``.
 
 Cases from a second review
 ==========================
 
-Three more cases were raised against the plan. Nothing was simulated for them. Each one bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17), and each stays open under its own pending row until its rule is built.
+Three more cases were raised against the plan. Nothing was simulated for them. Each one bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17), Cases 1 and 3 stay open under their own pending rows until their rules are built, and case 2 is now held by ``size``.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ Three more cases were raised against the plan. Nothing was simulated for them. E
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Not built yet. Pending row ``mirlaw:miss:mn5_headroom_ss_cold``.
+     - Fixed in ``size``, which holds the rule before it writes (tests ``headroom-limit`` and ``headroom-both-drops``). Its cost is the gm ratio of 1.15, listed as ``mirlaw:miss:mn5_gm_ratio``.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.

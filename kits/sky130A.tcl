@@ -48,4 +48,47 @@ dict create \
             currents {100n 1u}
             areas {1 4 16}
         }
+    } \
+    block {
+        corners {
+            tt {section tt temp 27 vdd 3.3}
+            ss_cold {section ss temp -40 vdd 2.0}
+        }
+        pfet pfet_g5v0d10v5
+        nfet nfet_g5v0d10v5
+        bipolar pnp_05v5
+        resistor res_xhigh_po
+        capacitor {subckt sky130_fd_pr__cap_mim_m3_1 density 2.0}
+        cox 2.94
+        segment 20.0
+        segments {1 2 3 4}
+        mirror_width_min 5.0
+        pfet_width_min 0.42
+        resistor_width_min 0.35
+        resistor_dw 0.056
+        linear_resistor {subckt sky130_fd_pr__res_high_po width_min 0.35 dw 0.0}
+        pair_length 20.0
+        load_length 20.0
+        load_width_max 20.0
+        tail_headroom 0.15
+        tail_ratio 0.25
+        headroom_margin 0.15
+        drop_min 0.05
+        drop_max 0.2
+        release 0.75
+        nodeset {g vdd-1.5 x 0.9 y 0.75 a 0.6 b 0.6 at 0.53 bt 0.53 e2 0.54 t 1.6 s5 0.15 tb vdd-0.9 nb 0.75 sn 1.1 sd 0}
+        cx_max 12
+        attribute_suffix sky130
+        bipolar_pitch 7.10
+        fixed {
+            tail {width 100 length 4}
+            tail_bias {width 20 length 4}
+            bias_sink {width 4 length 4}
+            mn5 {width 80 length 4}
+            sense_switch {width 2 length 1}
+            pull_down {width 1 length 1}
+            pull_up {width 0.42 length 20}
+            hysteresis_switch {width 2 length 1}
+            x_charge {width 2 length 1}
+        }
     }

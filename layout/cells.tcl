@@ -247,12 +247,18 @@ proc mirlaw::pair_order {fingers} {
     return $order
 }
 
-proc mirlaw::mirror {cellname width length fingers folder} {
+# Each device is a number of parallel fingers, each a series stack of
+# segments. Neighbouring stacks share a drain; the strips inside a stack are
+# left unwired.
+proc mirlaw::mirror {cellname width length fingers segments folder} {
     variable kit
     if {$fingers < 2 || $fingers % 2 != 0} {
         error "mirror: $fingers fingers per device, need an even count of at least 2"
     }
-    set total [expr {3 * $fingers + 2}]
+    if {$segments < 1} {
+        error "mirror: $segments segments, need at least one"
+    }
+    set total [expr {3 * $fingers * $segments + 2}]
     set strip [dict get $kit pfet_strip]
     set pitch [expr {$length + $strip}]
     set shift [dict get $kit pfet_shift]
@@ -278,7 +284,11 @@ proc mirlaw::mirror {cellname width length fingers folder} {
     }
     set pair 0
     foreach drain [pair_order $fingers] {
-        set net([expr {2 + 2 * $pair}]) $drain
+        set base [expr {1 + 2 * $segments * $pair}]
+        for {set step 1} {$step < 2 * $segments} {incr step} {
+            set net([expr {$base + $step}]) inner
+        }
+        set net([expr {$base + $segments}]) $drain
         incr pair
     }
 
@@ -336,7 +346,9 @@ proc mirlaw::mirror {cellname width length fingers folder} {
     for {set k 0} {$k <= $total} {incr k} {
         set sx0 [expr {$strip_x($k) - $track / 2.0}]
         set sx1 [expr {$strip_x($k) + $track / 2.0}]
-        if {$net($k) eq "VDD"} {
+        if {$net($k) eq "inner"} {
+            continue
+        } elseif {$net($k) eq "VDD"} {
             paint_rect metal1 $sx0 [expr {$y0 + $width_ring / 2.0}] $sx1 $strip_bottom
         } else {
             set y [expr {$level($net($k)) - $track}]

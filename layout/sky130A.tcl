@@ -27,15 +27,9 @@ set mirlaw::kit [dict create \
     strip_metal 0.23 \
 ]
 
-# PROVISIONAL SIZES
-# Until mirlaw size writes them: MP1 to MP3 are W/L 20/20 each, as four
-# fingers of 5/20, and the bipolar cell holds one device.
-set mirlaw::sizes [dict create \
-    mirror_width 5.0 \
-    mirror_length 20.0 \
-    mirror_fingers 4 \
-    bjt_units 1 \
-]
+# SIZES
+# Written by mirlaw size; mirror_width is the width of one finger.
+source [file join [file dirname [info script]] sky130A_sizes.tcl]
 
 set mirlaw::netlist_devices [dict create \
     pnp sky130_fd_pr__pnp_05v5_W3p40L3p40 \

@@ -2,10 +2,10 @@
 
 namespace eval mirlaw {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable commands {characterize}
+    variable commands {characterize size}
 }
 
-foreach part {kits stats fit selftest characterize} {
+foreach part {kits stats fit selftest characterize split size} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 

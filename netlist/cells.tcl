@@ -40,13 +40,21 @@ puts -nonewline $out $text
 close $out
 
 # MIRROR ROW
+# Each device is fingers parallel stacks of segments in series; a dummy is
+# one segment with all four terminals on VDD.
 set pfet [dict get $devices pfet]
 set size "w=[dict get $sizes mirror_width] l=[dict get $sizes mirror_length]"
+set segments [dict get $sizes mirror_segments]
 set text [header mirror $kit_name]
 append text ".subckt mirror G A B VREF VDD\n"
 foreach {device drain} {MP1 A MP2 B MP3 VREF} {
     for {set k 1} {$k <= [dict get $sizes mirror_fingers]} {incr k} {
-        append text "X${device}_$k $drain G VDD VDD $pfet $size\n"
+        set node $drain
+        for {set j 1} {$j <= $segments} {incr j} {
+            set next [expr {$j == $segments ? "VDD" : "${device}_${k}_$j"}]
+            append text "X${device}_${k}_$j $node G $next VDD $pfet $size\n"
+            set node $next
+        }
     }
 }
 foreach side {1 2} {
@@ -54,5 +62,20 @@ foreach side {1 2} {
 }
 append text ".ends\n"
 set out [open [file join $folder mirror.spice] w]
+puts -nonewline $out $text
+close $out
+
+# STACK
+# The other devices on G are series stacks of the mirror's segments.
+set text [header pstack $kit_name]
+append text ".subckt pstack d g s b w=1\n"
+set node d
+for {set j 1} {$j <= $segments} {incr j} {
+    set next [expr {$j == $segments ? "s" : "m$j"}]
+    append text "X$j $node g $next b $pfet w=\{w\} l=[dict get $sizes mirror_length]\n"
+    set node $next
+}
+append text ".ends\n"
+set out [open [file join $folder pstack.spice] w]
 puts -nonewline $out $text
 close $out

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {gnd.sym} 0 30 0 0 {name=l2 lab=GND}
+C {banba.sym} 200 0 0 0 {name=xdut}
+C {lab_pin.sym} 160 -20 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}
+C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}
+C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
+.nodeset v(xdut.g)=\\\{vdd-1.5\\\} v(xdut.x)=0.9 v(xdut.y)=0.75 v(xdut.a)=0.6 v(xdut.b)=0.6 v(xdut.at)=0.53 v(xdut.bt)=0.53 v(xdut.e2)=0.54 v(xdut.t)=1.6 v(xdut.s5)=0.15 v(xdut.tb)=\\\{vdd-0.9\\\} v(xdut.nb)=0.75 v(xdut.sn)=1.1 v(xdut.sd)=0
+.control
+set num_threads=1
+op
+let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
+if worst > 100
+option gminsteps=0
+op
+let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
+option gminsteps=1
+end
+if worst > 100
+option gminsteps=0 srcsteps=0
+op
+let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
+option gminsteps=1 srcsteps=1
+end
+if worst < 100
+let vref = v(vref)
+let vref_err_pct = (v(vref) / 0.6 - 1) * 100
+let idd_ua = -i(vdd) * 1e6
+print vref vref_err_pct idd_ua
+end
+.endc
+"}

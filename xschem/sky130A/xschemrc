@@ -1,0 +1,5 @@
+# Symbols of this kit first, then the block's own and xschem's devices
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file normalize [file join [file dirname [info script]] .. symbols sky130A]]
+append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [info script]] ..]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices

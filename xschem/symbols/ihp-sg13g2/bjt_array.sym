@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist bjt_array"
+template="name=X1"}
+V {}
+S {}
+E {}
+L 4 -20 -40 20 -40 {}
+L 4 20 -40 20 40 {}
+L 4 20 40 -20 40 {}
+L 4 -20 40 -20 -40 {}
+L 7 -40 -20 -20 -20 {}
+B 5 -42.5 -22.5 -37.5 -17.5 {name=E1 dir=inout}
+T {E1} -17 -32 0 0 0.2 0.2 {}
+L 7 -40 0 -20 0 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=E2 dir=inout}
+T {E2} -17 -12 0 0 0.2 0.2 {}
+L 7 -40 20 -20 20 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=VSS dir=inout}
+T {VSS} -17 8 0 0 0.2 0.2 {}
+T {@name} -18 -56 0 0 0.25 0.25 {}

@@ -2,7 +2,7 @@
 
 mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL). Two further commands are planned: `mirlaw size` will size the block from those coefficients and hand equations, and `mirlaw check` will hold the prediction against Monte Carlo. The first pair of SKY130 cells exists with its schematics, a structure check and the sign-off configuration.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. A third command, `mirlaw check`, will hold the prediction against Monte Carlo and is not built yet. On SKY130 the block's schematic is sized and held to its first rows on the schematic, and its two matched cells are laid out and signed off.
 
 ## Characterize
 
@@ -28,6 +28,21 @@ The tests alone:
     make test
 
 `make` builds the layouts into `build/sky130/`, and `make structure` runs the structure check on them. The last line of `make test` reads `N passed, N failed`.
+
+## Size
+
+    bin/mirlaw size -kit sky130A -spec spec/banba.tcl
+
+`spec/banba.tcl` holds the targets per kit (VREF, branch current, the 1:8 ratio, the target sigma of VREF, the area limit). `size` runs a device bench (VBE(T) of one unit at its own PTAT current, gm/ID and gate voltages of the candidate devices at tt and at ss, -40 C) and a core deck with kit devices and an ideal amplifier, one instance per perturbed source. From them it takes the zero-TC ratio RA/R0 from the VBE secant over -40 to 125 C, the tap ratio k from the input range at ss_cold, and every sensitivity. It then spends area by the law of area on the mirror (compared as series stacks of one to four 20 um segments), the pair, the load and the six resistors, sizes MPD, MN5 and C_X, and checks the headroom at ss_cold (mirror VSG, both degeneration drops with 20 % more current, and 0.15 V within 2.0 V). It fails before writing anything when the area estimate passes 50,000 um2, when the predicted sigma misses the target by more than 2 %, or when no mirror form has headroom. Otherwise it writes the sizes into `xschem/banba.sch` and `layout/<kit>_sizes.tcl`, types out the per-kit cell netlists, runs the whole block once at tt and scales R3 so that VREF sits on its target.
+
+The block has one topology for both kits (`xschem/banba.sch`, typed out by `xschem/banba_sch.tcl`). Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and the symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`) read only their own kit's pair. The kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
+
+| Benches | Figures |
+|---|---|
+| `xschem/benches/dc.sch` | `vref`, `vref_err_pct` against 0.6 V, `idd_ua` |
+| `xschem/benches/tc.sch` | `tc_ppm`, the box method over -40 to 125 C in 5 C steps |
+
+Each operating point of the benches starts from node guesses, and where the solution lands outside the rails it is solved again without gmin stepping and then without source stepping. The kit's xhigh_po model turns to negative resistance at large voltages, and gmin stepping has led the solver to solutions with nodes at kilovolts. A point that stays outside the rails prints no figure, so the run fails.
 
 ## Sign-off
 
@@ -56,6 +71,9 @@ Until `mirlaw size` sets them, the sizes are the provisional ones in `layout/sky
 | `rules/structure.py` | KLayout check of dummies, active cells, guard ring and row ends |
 | `bin/mirlaw`, `lib/`, `kits/` | the tool, its Tcl package and the kit facts |
 | `tables/` | coefficient tables written by `mirlaw characterize` |
+| `spec/banba.tcl` | design targets per kit |
+| `xschem/` | the block's schematic, per-kit symbols and xschemrc, the benches |
+| `netlist/<kit>/` | per-kit cell netlists (`bjt_array`, `mirror`, `pstack`) typed out by `netlist/cells.tcl` |
 | `tools/` | the short-run comparison, the Monte Carlo benchmark and the ladder plots |
 | `doc/ladder.md` | the current-ladder study |
 | `tests/` | tcltest suites, the generator of the test layouts (`tests/cases/`) and the planted faults (`tests/faults/`) |
