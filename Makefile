@@ -46,7 +46,7 @@ structure: all
 cases: all
 	$(PYTHON) tests/cases/structure_cases.py $(BUILD) build/tests/cases
 
-test: cases
+test: cases $(BUILD)/benches/dc.spice $(BUILD)/benches/tc.spice
 	PYTHON=$(PYTHON) tclsh tests/all.tcl
 
 clean:

@@ -313,6 +313,29 @@ proc mirlaw::resistor_size {resistance sheet area width_min {dw 0.0}} {
         resistance $resistance area [expr {$width * $length}]]
 }
 
+# HAND EQUATIONS
+
+# RA/R0 for a zero temperature coefficient: the CTAT slope of VBE (V/K, the
+# secant over the range) against the PTAT slope (k/q) ln(ratio).
+proc mirlaw::zero_tc_ratio {slope ratio} {
+    if {$slope >= 0 || $ratio <= 1} {
+        error "a zero-TC ratio needs a falling VBE and an emitter ratio above 1"
+    }
+    return [expr {-$slope / (1.380649e-23 / 1.602176634e-19 * log($ratio))}]
+}
+
+# A pole in Hz of a transconductance against a capacitance.
+proc mirlaw::pole {gm capacitance} {
+    return [expr {$gm / (2 * 3.141592653589793 * $capacitance)}]
+}
+
+# The shunt capacitor at the first-stage output that puts the loop's unity
+# gain at half the G pole: the loop gain there is gm1 / (2 pi f C_X) times
+# the second stage's gain to G and the core's gain from G back to the taps.
+proc mirlaw::shunt_capacitor {gm1 stage_gain core_gain pole_g} {
+    return [expr {$gm1 * $stage_gain * $core_gain / (2 * 3.141592653589793 * 0.5 * $pole_g)}]
+}
+
 # Supply needed at ss_cold below G's mirror: the mirror's VSG, MN5's and
 # the mirror's own degeneration drops (each with 20 % more current than
 # planned) and a margin for MN5 to stay in saturation. It must not pass the
@@ -390,7 +413,7 @@ proc mirlaw::size {args} {
 
     # Hand equations
     set slope [expr {([dict get $tt vbe_hot] - [dict get $tt vbe_cold]) / 165.0}]
-    set zero_tc [expr {-$slope / (1.380649e-23 / 1.602176634e-19 * log($ratio))}]
+    set zero_tc [zero_tc_ratio $slope $ratio]
     set r0 [expr {$thermal * log($ratio) / $ptat}]
     set ra [expr {$zero_tc * $r0}]
     set total_current [expr {$ptat + [dict get $tt vbe] / $ra}]
@@ -536,14 +559,14 @@ proc mirlaw::size {args} {
         set mpd_width [format %.2f [expr {$mirror_width * $mpd_current / $branch}]]
         set c_g [expr {($gate_area + $mpd_width * $segments * $segment) * $cox * 1e-15}]
         set gm_d [expr {[dict get $best gm_id] * $mpd_current}]
-        set pole_g [expr {$gm_d / (2 * 3.141592653589793 * $c_g)}]
+        set pole_g [pole $gm_d $c_g]
         set mn5_length [dict get $block fixed mn5 length]
         set mn5_width [format %.1f [expr {$load_w / [dict get $block load_length] * $mn5_length * $mpd_current / $pair_current}]]
         set gm5 [expr {$load_gm_id * $mpd_current}]
         set rs5 [expr {max(0.0, ($gm5 / (0.25 * $gm_d) - 1.0) / $gm5)}]
         set rs5 [expr {min($rs5, $drop_max / $mpd_current)}]
         set gm5_eff [expr {1.0 / (1.0 / $gm5 + $rs5)}]
-        set c_x [expr {$gm1 * ($gm5_eff / $gm_d) * $core_gain / (2 * 3.141592653589793 * 0.5 * $pole_g)}]
+        set c_x [shunt_capacitor $gm1 [expr {$gm5_eff / $gm_d}] $core_gain $pole_g]
         if {$c_x <= [dict get $block cx_max] * 1e-12} {
             break
         }

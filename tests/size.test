@@ -222,3 +222,29 @@ test headroom-limit {a form just inside 2.0 V passes and one just past fails} -b
 test headroom-both-drops {the mirror's own drop counts as MN5's does, in either order} -body {
     expr {[mirlaw::headroom 1.5 0.2 0.1 0.15] == [mirlaw::headroom 1.5 0.1 0.2 0.15]}
 } -result 1
+
+# HAND EQUATIONS
+# The secant -1.907 mV/K against (k/q) ln 8 = 0.17918 mV/K gives 10.64; a
+# pole of 2 uS on 19 pF is 16.75 kHz; a loop of 1 uS, 1 and 0.5 with a G
+# pole of 20 kHz needs 1e-6 x 0.5 / (2 pi x 10 kHz) = 7.96 pF; and the root
+# sum of 0.3, 0.4 and 1.2 % is 1.3 %.
+
+test hand-zero-tc {the zero-TC ratio of the secant against a hand value} -body {
+    format %.2f [mirlaw::zero_tc_ratio -1.907e-3 8]
+} -result 10.64
+
+test hand-zero-tc-rising {a rising VBE has no zero-TC ratio} -body {
+    catch {mirlaw::zero_tc_ratio 1e-3 8}
+} -result 1
+
+test hand-pole {the G pole against a hand value} -body {
+    format %.2f [expr {[mirlaw::pole 2e-6 19e-12] / 1e3}]
+} -result 16.75
+
+test hand-shunt-capacitor {C_X against a hand value} -body {
+    format %.2f [expr {[mirlaw::shunt_capacitor 1e-6 1.0 0.5 20e3] * 1e12}]
+} -result 7.96
+
+test hand-rss {the predicted sigma is the root sum of squares} -body {
+    format %.3f [mirlaw::rss {0.3 0.4 1.2}]
+} -result 1.300

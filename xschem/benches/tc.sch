@@ -17,6 +17,7 @@ C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 let vrefs = vector(34)
 let index = 0
+let bad = 0
 foreach temperature -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
 option temp = $temperature
 op
@@ -34,7 +35,7 @@ let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) 
 option gminsteps=1 srcsteps=1
 end
 if worst > 100
-let vrefs[index] = 1e9
+let bad = bad + 1
 else
 let vrefs[index] = v(vref)
 end
@@ -43,6 +44,8 @@ end
 let vmax = maximum(vrefs)
 let vmin = minimum(vrefs)
 let tc_ppm = (vmax - vmin) / mean(vrefs) / 165 * 1e6
+if bad < 0.5
 print tc_ppm
+end
 .endc
 "}
