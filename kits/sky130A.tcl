@@ -9,6 +9,9 @@ dict create \
         nominal {
             {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} tt}
         }
+        ss {
+            {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} ss}
+        }
     } \
     spiceinit {$PDK_ROOT/sky130A/libs.tech/combined/spinit} \
     environment {} \
@@ -51,8 +54,8 @@ dict create \
     } \
     block {
         corners {
-            tt {section tt temp 27 vdd 3.3}
-            ss_cold {section ss temp -40 vdd 2.0}
+            tt {models nominal temp 27 vdd 3.3}
+            ss_cold {models ss temp -40 vdd 2.0}
         }
         pfet pfet_g5v0d10v5
         nfet nfet_g5v0d10v5
@@ -84,7 +87,7 @@ dict create \
             tail {width 100 length 4}
             tail_bias {width 20 length 4}
             bias_sink {width 4 length 4}
-            mn5 {width 80 length 4}
+            mn5 {length 4}
             sense_switch {width 2 length 1}
             pull_down {width 1 length 1}
             pull_up {width 0.42 length 20}

@@ -50,6 +50,20 @@ proc mirlaw::fit_area {points} {
 
     # Free intercept
     set count [llength $xs]
+    lassign [line_fit $xs $ys] slope intercept
+
+    # Exponent on log axes
+    set exponent nan
+    if {[tcl::mathfunc::min {*}$ys] > 0} {
+        set exponent [lindex [line_fit [lmap point $points {expr {log([lindex $point 0])}}] \
+            [lmap y $ys {expr {log($y)}}]] 0]
+    }
+    return [dict create A $coefficient intercept $intercept slope $slope \
+        residual $residual exponent $exponent points $count]
+}
+
+# Least-squares line y = slope x + intercept; returns slope and intercept.
+proc mirlaw::line_fit {xs ys} {
     set mean_x [mean $xs]
     set mean_y [mean $ys]
     set sxy 0.0
@@ -59,29 +73,7 @@ proc mirlaw::fit_area {points} {
         set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
     }
     set slope [expr {$sxy / $sxx}]
-    set intercept [expr {$mean_y - $slope * $mean_x}]
-
-    # Exponent on log axes
-    set exponent nan
-    if {[tcl::mathfunc::min {*}$ys] > 0} {
-        set lxs {}
-        set lys {}
-        foreach point $points {
-            lappend lxs [expr {log([lindex $point 0])}]
-            lappend lys [expr {log([lindex $point 1])}]
-        }
-        set mean_lx [mean $lxs]
-        set mean_ly [mean $lys]
-        set sxy 0.0
-        set sxx 0.0
-        foreach x $lxs y $lys {
-            set sxy [expr {$sxy + ($x - $mean_lx) * ($y - $mean_ly)}]
-            set sxx [expr {$sxx + ($x - $mean_lx) ** 2}]
-        }
-        set exponent [expr {$sxy / $sxx}]
-    }
-    return [dict create A $coefficient intercept $intercept slope $slope \
-        residual $residual exponent $exponent points $count]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
 }
 
 # True where the exponent on log axes is within 0.2 of the law of area.

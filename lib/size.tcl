@@ -79,17 +79,34 @@ proc mirlaw::mos_line {kit role name drain gate source bulk width length} {
     return "X$name $drain $gate $source $bulk [dict get $device subckt] w=$width$scale l=$length$scale\n"
 }
 
-proc mirlaw::library_section {kit section} {
-    set text ""
-    foreach entry [dict get $kit models nominal] {
-        lassign $entry path
-        append text ".lib [kit_path $path] $section\n"
+# Appends to the caller's deck lines a device in diode connection at a
+# current and a second one at 1 % more, and the probe that reads its gate
+# voltage (against the rail) and gm/ID. The maker is a command prefix that
+# takes the device's node name and returns its instance lines.
+proc mirlaw::diode_probe {kind size tag current rail maker} {
+    upvar lines lines probes probes
+    foreach suffix {a b} factor {1.0 1.01} {
+        append lines [{*}$maker $tag$suffix]
+        if {$rail eq "vdd"} {
+            append lines "i_$tag$suffix $tag$suffix 0 [expr {$current * $factor}]\n"
+        } else {
+            append lines "i_$tag$suffix vdd $tag$suffix [expr {$current * $factor}]\n"
+        }
     }
-    return $text
+    lappend probes [list $kind $size ${tag}a ${tag}b $rail]
 }
 
-# Diode-connected devices at a current and at 1 % more give the gate voltage
-# and gm/ID. Returns the deck lines and the names of the measured nodes.
+proc mirlaw::diode_mos {kit role width length node} {
+    set rail [expr {$role eq "pfet" ? "vdd" : "0"}]
+    return [mos_line $kit $role $node $node $node $rail $rail $width $length]
+}
+
+proc mirlaw::diode_stack {kit segments node} {
+    return [stack_lines $kit $node $node $node vdd 20 $segments]
+}
+
+# Candidate devices at the planned currents: the mirror stacks, the pair and
+# the load at several widths, and the start-up's sense switch.
 proc mirlaw::bench_devices {kit currents} {
     set block [dict get $kit block]
     set lines ""
@@ -97,51 +114,17 @@ proc mirlaw::bench_devices {kit currents} {
     set pair_current [dict get $currents pair]
     set branch [dict get $currents branch]
     foreach segments [dict get $block segments] {
-        foreach {suffix factor} {a 1.0 b 1.01} {
-            append lines [stack_lines $kit s${segments}$suffix s${segments}$suffix s${segments}$suffix vdd 20 $segments]
-            append lines "i_s${segments}$suffix s${segments}$suffix 0 [expr {$branch * $factor}]\n"
-        }
-        lappend probes [list stack $segments s${segments}a s${segments}b vdd]
+        diode_probe stack $segments s$segments $branch vdd [list mirlaw::diode_stack $kit $segments]
     }
     foreach width {20 50 100 200 400} {
-        foreach {suffix factor} {a 1.0 b 1.01} {
-            append lines [mos_line $kit pfet p${width}$suffix p${width}$suffix p${width}$suffix vdd vdd $width [dict get $block pair_length]]
-            append lines "i_p${width}$suffix p${width}$suffix 0 [expr {$pair_current * $factor}]\n"
-        }
-        lappend probes [list pair $width p${width}a p${width}b vdd]
+        diode_probe pair $width p$width $pair_current vdd [list mirlaw::diode_mos $kit pfet $width [dict get $block pair_length]]
     }
     foreach width {2 4 8 16 20 32 64} {
-        foreach {suffix factor} {a 1.0 b 1.01} {
-            append lines [mos_line $kit nfet n${width}$suffix n${width}$suffix n${width}$suffix 0 0 $width [dict get $block load_length]]
-            append lines "i_n${width}$suffix vdd n${width}$suffix [expr {$pair_current * $factor}]\n"
-        }
-        lappend probes [list load $width n${width}a n${width}b 0]
-    }
-    set mn5 [dict get $block fixed mn5]
-    foreach current {0.25e-6 0.5e-6 1e-6} {
-        set tag m[format %.0f [expr {$current * 1e9}]]
-        foreach {suffix factor} {a 1.0 b 1.01} {
-            append lines [mos_line $kit nfet $tag$suffix $tag$suffix $tag$suffix 0 0 [dict get $mn5 width] [dict get $mn5 length]]
-            append lines "i_$tag$suffix vdd $tag$suffix [expr {$current * $factor}]\n"
-        }
-        lappend probes [list mn5 $current ${tag}a ${tag}b 0]
-    }
-    # MN5 with its source raised, because its bulk stays on VSS
-    foreach lift {0.0 0.1 0.2 0.3 0.4} {
-        set tag b[format %.0f [expr {$lift * 10}]]
-        foreach {suffix factor} {a 1.0 b 1.01} {
-            append lines [mos_line $kit nfet $tag$suffix $tag$suffix $tag$suffix ${tag}s$suffix 0 [dict get $mn5 width] [dict get $mn5 length]]
-            append lines "v_${tag}s$suffix ${tag}s$suffix 0 $lift\n"
-            append lines "i_$tag$suffix vdd $tag$suffix [expr {0.25e-6 * $factor}]\n"
-        }
-        lappend probes [list lifted $lift ${tag}a ${tag}b ${tag}sa]
+        diode_probe load $width n$width $pair_current 0 [list mirlaw::diode_mos $kit nfet $width [dict get $block load_length]]
     }
     set sense [dict get $block fixed sense_switch]
-    foreach {suffix factor} {a 1.0 b 1.01} {
-        append lines [mos_line $kit nfet sw$suffix sw$suffix sw$suffix 0 0 [dict get $sense width] [dict get $sense length]]
-        append lines "i_sw$suffix vdd sw$suffix [expr {$factor * $branch / 10.0}]\n"
-    }
-    lappend probes [list sense 0 swa swb 0]
+    diode_probe sense 0 sw [expr {$branch / 10.0}] 0 \
+        [list mirlaw::diode_mos $kit nfet [dict get $sense width] [dict get $sense length]]
     return [list $lines $probes]
 }
 
@@ -153,7 +136,6 @@ proc mirlaw::device_bench {kit spec folder} {
     set bipolar [dict get $kit devices [dict get $block bipolar]]
     set resistor [dict get $kit devices [dict get $block resistor]]
     set scale [dict get $kit scale]
-    lassign [bench_devices $kit $currents] lines probes
 
     set results [dict create]
     dict for {corner setting} [dict get $block corners] {
@@ -161,7 +143,7 @@ proc mirlaw::device_bench {kit spec folder} {
         set scale_current [expr {$corner eq "tt" ? 1.0 : 1.1}]
         lassign [bench_devices $kit [dict create branch [expr {$branch * $scale_current}] pair [dict get $currents pair]]] lines probes
         set deck "* mirlaw size [dict get $kit name], device bench at $corner\n"
-        append deck [library_section $kit [dict get $setting section]]
+        append deck [library_lines $kit [dict get $setting models]]
         append deck ".temp [dict get $setting temp]\nvdd vdd 0 [dict get $setting vdd]\n$lines"
         append deck "bq 0 e i = $ptat * (temper + 273.15) / 300.15\n"
         append deck "xq 0 0 e [dict get $bipolar subckt]\n"
@@ -192,7 +174,7 @@ proc mirlaw::device_bench {kit spec folder} {
                 dict set entry $key $value
             }
         }
-        foreach key {vbe resistor linear vbe_cold vbe_hot stack pair load mn5 lifted sense} {
+        foreach key {vbe resistor linear vbe_cold vbe_hot stack pair load sense} {
             if {![dict exists $entry $key]} {
                 error "the device bench at $corner printed no $key"
             }
@@ -288,7 +270,7 @@ proc mirlaw::core_subckt {kit design} {
 proc mirlaw::core_header {kit} {
     set corner [dict get $kit block corners tt]
     set text "* mirlaw size [dict get $kit name], core with an ideal amplifier\n"
-    append text [library_section $kit [dict get $corner section]]
+    append text [library_lines $kit [dict get $corner models]]
     append text ".temp [dict get $corner temp]\n"
     return $text
 }
@@ -342,27 +324,6 @@ proc mirlaw::shunt_capacitor {gm1 stage_gain core_gain pole_g} {
 # lowest supply.
 proc mirlaw::headroom {vsg mn5_drop mirror_drop margin} {
     return [expr {$vsg + 1.2 * ($mn5_drop + $mirror_drop) + $margin}]
-}
-
-# The drop across MN5's source resistor at which its gate sits at the
-# load's VGS: VGS5(drop) + drop = VGS_load, with VGS5 read at raised
-# sources and interpolated.
-proc mirlaw::solve_drop {lifted vgs_load} {
-    set points [lsort -real -index 0 [lmap key [dict keys $lifted] {list $key [dict get $lifted $key voltage]}]]
-    set previous ""
-    foreach point $points {
-        lassign $point lift vgs
-        set excess [expr {$vgs + $lift - $vgs_load}]
-        if {$excess >= 0} {
-            if {$previous eq ""} {
-                return 0.0
-            }
-            lassign $previous lift0 excess0
-            return [expr {$lift0 + ($lift - $lift0) * (0 - $excess0) / ($excess - $excess0)}]
-        }
-        set previous [list $lift $excess]
-    }
-    error "MN5 cannot reach the load's VGS of $vgs_load V within the lifts measured"
 }
 
 proc mirlaw::nearest {table value} {
@@ -668,7 +629,7 @@ proc mirlaw::block_vref {kit schematic folder} {
         -o $folder -N banba.spice $schematic 2>@1
     set corner [dict get $kit block corners tt]
     set deck "* mirlaw size [dict get $kit name], the block at tt\n"
-    append deck [library_section $kit [dict get $corner section]]
+    append deck [library_lines $kit [dict get $corner models]]
     append deck ".temp [dict get $corner temp]\n.include [file join $folder banba.spice]\n"
     foreach cell {pstack bjt_array mirror} {
         append deck ".include [file join $root netlist $kit_name $cell.spice]\n"
@@ -731,11 +692,21 @@ proc mirlaw::set_attributes {path updates} {
     close $handle
 }
 
+# Size attributes of one kit for a device (W and L) and for a stack on G (W).
+proc mirlaw::size_attributes {block scale width length} {
+    set suffix [dict get $block attribute_suffix]
+    return [list W_$suffix $width$scale L_$suffix $length$scale]
+}
+
+proc mirlaw::stack_attributes {block scale width} {
+    set width [expr {max($width, [dict get $block pfet_width_min])}]
+    return [list W_[dict get $block attribute_suffix] [format %.2f $width]$scale]
+}
+
 proc mirlaw::write_design {kit design schematic} {
     variable root
     set kit_name [dict get $kit name]
     set block [dict get $kit block]
-    set suffix [dict get $block attribute_suffix]
     set scale [dict get $kit scale]
     set fixed [dict get $block fixed]
     set segments [dict get $design segments]
@@ -759,45 +730,36 @@ proc mirlaw::write_design {kit design schematic} {
     exec tclsh [file join $root netlist cells.tcl] $kit_name
 
     # Schematic attributes of this kit
-    proc mos {width length} {
-        upvar suffix suffix scale scale
-        return [list W_$suffix $width$scale L_$suffix $length$scale]
-    }
-    proc stack {width} {
-        upvar suffix suffix scale scale block block
-        set width [expr {max($width, [dict get $block pfet_width_min])}]
-        return [list W_$suffix [format %.2f $width]$scale]
-    }
     set updates [dict create]
-    dict set updates XMPD [stack [dict get $design mpd_width]]
+    dict set updates XMPD [stack_attributes $block $scale [dict get $design mpd_width]]
     dict for {key value} [dict get $design resistors] {
-        dict set updates X[string toupper $key] [mos [dict get $value width] [dict get $value length]]
+        dict set updates X[string toupper $key] [size_attributes $block $scale [dict get $value width] [dict get $value length]]
     }
     # The tail mirrors its bias diode five to one.
-    dict set updates XMPL [stack [expr {$width * [dict get $block tail_ratio] / 5.0}]]
-    dict set updates XMSC [stack [expr {$width / 4.0}]]
-    dict set updates XMSH [stack [expr {$width / 32.0}]]
+    dict set updates XMPL [stack_attributes $block $scale [expr {$width * [dict get $block tail_ratio] / 5.0}]]
+    dict set updates XMSC [stack_attributes $block $scale [expr {$width / 4.0}]]
+    dict set updates XMSH [stack_attributes $block $scale [expr {$width / 32.0}]]
     foreach {name role} {XMNB bias_sink XMNB2 bias_sink XMTB tail_bias XMT tail XMSU1 pull_up XMSU2 pull_up
             XMSU3 pull_up XMSN sense_switch XMSD pull_down XMSW hysteresis_switch XMSX x_charge} {
-        dict set updates $name [mos [dict get $fixed $role width] [dict get $fixed $role length]]
+        dict set updates $name [size_attributes $block $scale [dict get $fixed $role width] [dict get $fixed $role length]]
     }
     foreach name {XM1 XM2} {
-        dict set updates $name [mos [dict get $design pair_width] [dict get $block pair_length]]
+        dict set updates $name [size_attributes $block $scale [dict get $design pair_width] [dict get $block pair_length]]
     }
     foreach name {XMN3 XMN4} {
-        dict set updates $name [mos [dict get $design load_width] [dict get $block load_length]]
+        dict set updates $name [size_attributes $block $scale [dict get $design load_width] [dict get $block load_length]]
     }
-    dict set updates XMN5 [mos [dict get $design mn5_width] [dict get $fixed mn5 length]]
+    dict set updates XMN5 [size_attributes $block $scale [dict get $design mn5_width] [dict get $fixed mn5 length]]
     set resistor [resistor_size [expr {max([dict get $design rsu], 1e3)}] $sheet 0 $minimum [dict get $design dw]]
-    dict set updates XRSU [mos [dict get $resistor width] [dict get $resistor length]]
+    dict set updates XRSU [size_attributes $block $scale [dict get $resistor width] [dict get $resistor length]]
     # MN5's degeneration is in the linear poly resistor: the xhigh_po model
     # turns to negative resistance at large voltages, and the solver found
     # kilovolt solutions at MN5's source.
     set linear [dict get $block linear_resistor]
     set resistor [resistor_size [expr {max([dict get $design rs5], 1e3)}] [dict get $design linear_sheet] 0 \
         [dict get $linear width_min] [dict get $linear dw]]
-    dict set updates XRS5 [mos [dict get $resistor width] [dict get $resistor length]]
-    dict set updates XCX [mos [dict get $design cap_side] [dict get $design cap_side]]
+    dict set updates XRS5 [size_attributes $block $scale [dict get $resistor width] [dict get $resistor length]]
+    dict set updates XCX [size_attributes $block $scale [dict get $design cap_side] [dict get $design cap_side]]
     set_attributes $schematic $updates
     puts "mirlaw size: wrote $schematic and $path"
 }
