@@ -9,7 +9,9 @@ LAYOUT_SOURCES := layout/cells.tcl layout/$(KIT).tcl layout/$(KIT)_sizes.tcl lay
 
 .PHONY: all netlists structure cases test clean
 
-all: $(CELLS:%=$(BUILD)/%.gds) $(BUILD)/banba.spice $(BUILD)/benches/dc.spice $(BUILD)/benches/tc.spice
+BENCHES := dc tc line psrr noise
+
+all: $(CELLS:%=$(BUILD)/%.gds) $(BUILD)/banba.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 # LAYOUT
 $(BUILD)/%.gds: $(LAYOUT_SOURCES)
@@ -46,7 +48,7 @@ structure: all
 cases: all
 	$(PYTHON) tests/cases/structure_cases.py $(BUILD) build/tests/cases
 
-test: cases $(BUILD)/benches/dc.spice $(BUILD)/benches/tc.spice
+test: cases $(BENCHES:%=$(BUILD)/benches/%.spice)
 	PYTHON=$(PYTHON) tclsh tests/all.tcl
 
 clean:

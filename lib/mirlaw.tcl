@@ -5,7 +5,7 @@ namespace eval mirlaw {
     variable commands {characterize size}
 }
 
-foreach part {kits stats fit selftest characterize split size} {
+foreach part {kits stats fit selftest characterize split size benches loop} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 

@@ -1,35 +1,36 @@
 # TESTBENCHES
-# The netlisted dc and tc benches run against a stand-in block of ideal
-# sources, whose figures are known by hand.
+# The netlisted benches run against a stand-in block of ideal sources,
+# whose figures are known by hand, and two of them against the block at tt.
+
+lappend auto_path [file join $::root lib]
+package require mirlaw
 
 set benches [file join $::root build sky130 benches]
 set scratch [file join $::root build tests benches]
 file delete -force $scratch
 file mkdir $scratch
 
-# A stand-in with VREF, a 1 MOhm load on the supply and every node that the
-# benches guess or check. The node x is given its own source.
+# A stand-in with VREF, a 1 MOhm load on the supply and every net that the
+# benches hold within the rails. The net x has a value of its own.
 proc stand_in {vref x} {
     set text ".subckt banba VDD VSS VREF\nbref VREF VSS v = $vref\nrload VDD VSS 1e6\n"
-    foreach node {a b at bt e2 s5 y g t sn tb nb sd} {
-        append text "v$node $node VSS 1.0\n"
+    foreach net $mirlaw::block_nets {
+        if {$net ne "x"} {
+            append text "v$net $net VSS 1.0\n"
+        }
     }
     append text "bx x VSS v = $x\n.ends\n"
 }
 
-proc run_bench {name vref x} {
-    global benches scratch
-    set handle [open [file join $benches $name.spice]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck "* $name bench against a stand-in\n.param vdd=3.3\n.temp 27\n[stand_in $vref $x]"
-    append deck [join [lrange $lines 1 end] \n]
-    set path [file join $scratch $name.sp]
+proc write_deck {path text} {
     set handle [open $path w]
-    puts $handle $deck
+    puts $handle $text
     close $handle
-    set status [catch {exec ngspice -b $path 2>@1} output]
-    set figures [dict create]
+}
+
+# Figures printed as "name = value", and the exit status under "status".
+proc figures {output status} {
+    set figures [dict create status $status]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
             dict set figures $key $value
@@ -38,17 +39,70 @@ proc run_bench {name vref x} {
     return $figures
 }
 
+proc bench_text {name} {
+    global benches
+    set handle [open [file join $benches $name.spice]]
+    set lines [split [read $handle] \n]
+    close $handle
+    return [join [lrange $lines 1 end] \n]
+}
+
+proc run_bench {name vref x {vdd 3.3}} {
+    global scratch
+    set deck "* $name bench against a stand-in\n.param vdd=$vdd\n.temp 27\n[stand_in $vref $x][bench_text $name]"
+    set path [file join $scratch $name.sp]
+    write_deck $path $deck
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    return [figures $output $status]
+}
+
+# The block with the kit's models (tt at 27 C unless told), from the
+# netlisted schematic.
+proc block_lines {vdd {models nominal} {temperature 27}} {
+    set kit [mirlaw::kit sky130A]
+    set text "[mirlaw::library_lines $kit $models].param vdd=$vdd\n.temp $temperature\n"
+    append text ".include [file join $::root build sky130 banba.spice]\n"
+    foreach cell {mirror bjt_array} {
+        append text ".include [file join $::root netlist sky130A $cell.spice]\n"
+    }
+    return $text
+}
+
+proc run_block {name vdd {text ""} {models nominal} {temperature 27}} {
+    global scratch
+    if {$text eq ""} {
+        set text [bench_text $name]
+    }
+    set folder [file join $scratch block_${name}_${vdd}_$models]
+    file mkdir $folder
+    set kit [mirlaw::kit sky130A]
+    file copy -force [mirlaw::kit_path [dict get $kit spiceinit]] [file join $folder .spiceinit]
+    write_deck [file join $folder run.sp] "* $name bench on the block\n[block_lines $vdd $models $temperature]$text"
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    return [figures $output $status]
+}
+
 test bench-dc-figures {dc prints VREF, its error against 0.6 V and the supply current} -body {
     set figures [run_bench dc 0.603 1.0]
     list [format %.4f [dict get $figures vref]] [format %.3f [dict get $figures vref_err_pct]] \
         [format %.3f [dict get $figures idd_ua]]
 } -result {0.6030 0.500 3.300}
 
-# The check sums the magnitudes of 13 nodes against 100 V: twelve at 1 V
-# and x at 87.99 V passes, x at 88.01 V leaves the run without figures.
-test bench-dc-rails-limit {a solution just past the rail check prints no figure} -body {
-    list [dict exists [run_bench dc 0.6 87.99] vref] [dict exists [run_bench dc 0.6 88.01] vref]
-} -result {1 0}
+# RAILS
+# Each net is held between -0.1 V and VDD + 0.1 V on its own: x at 0.05 V
+# past either rail passes, 0.2 V past either fails the run.
+test bench-dc-rails-above {a net 0.2 V above VDD gives no figure, 0.05 V above passes} -body {
+    set high [run_bench dc 0.6 3.5]
+    set near [run_bench dc 0.6 3.35]
+    list [dict exists $high vref] [dict get $high status] [dict exists $near vref] [dict get $near status]
+} -result {0 1 1 0}
+
+test bench-dc-rails-below {a net 0.2 V below VSS gives no figure, 0.05 V below passes} -body {
+    list [dict exists [run_bench dc 0.6 -0.2] vref] [dict exists [run_bench dc 0.6 -0.05] vref]
+} -result {0 1}
 
 # VREF = 0.6 (1 + 1e-5 (T - 27)) over -40 to 125 C in 5 C steps: the mean
 # temperature is 42.5 C, so the box method gives 1e-5 / (1 + 1e-5 x 15.5)
@@ -65,3 +119,118 @@ test bench-tc-falling {tc of a falling reference against its hand value} -body {
 test bench-tc-bad-point {one temperature whose solution is off the rails leaves no figure} -body {
     list [dict exists [run_bench tc 0.6 "temper > 120 ? 200 : 1"] tc_ppm] [dict exists [run_bench tc 0.6 1.0] tc_ppm]
 } -result {0 1}
+
+# LINE
+# VREF = 0.6 + 1e-3 (VDD - 2.8) moves 1.6 mV over 2.0 to 3.6 V, so 1 mV/V
+# rising or falling. With |VDD - 2.6| the extremes are 1.0 mV at 3.6 V and
+# 0 at 2.6 V, inside the sweep: 0.625 mV/V, where the end points alone
+# would give 0.25.
+test bench-line-rising {line of a rising reference against the hand value} -body {
+    format %.4f [dict get [run_bench line "0.6 + 1e-3 * (v(VDD) - 2.8)" 1.0] reg_mv_per_v]
+} -result 1.0000
+
+test bench-line-falling {line of a falling reference against the hand value} -body {
+    format %.4f [dict get [run_bench line "0.6 - 1e-3 * (v(VDD) - 2.8)" 1.0] reg_mv_per_v]
+} -result 1.0000
+
+test bench-line-inner-extreme {line takes the extremes of the sweep, not its end points} -body {
+    format %.4f [dict get [run_bench line "0.6 + 1e-3 * abs(v(VDD) - 2.6)" 1.0] reg_mv_per_v]
+} -result 0.6250
+
+# x follows the supply 0.05 V above it, and 0.2 V above it from 3.0 V.
+test bench-line-rails {a point off the rails leaves no figure; one inside them does not} -body {
+    list [dict exists [run_bench line 0.6 "v(VDD) + (v(VDD) > 2.99 ? 0.2 : 0.05)"] reg_mv_per_v] \
+        [dict exists [run_bench line 0.6 "v(VDD) + 0.05"] reg_mv_per_v]
+} -result {0 1}
+
+# The block at tt: VREF rises with the supply over the whole sweep, so the
+# figure equals the end points of two operating points of the dc bench.
+test bench-line-block {line at tt against two dc operating points at 2.0 and 3.6 V} -body {
+    set low [dict get [run_block dc 2.0] vref]
+    set high [dict get [run_block dc 3.6] vref]
+    set hand [expr {abs($high - $low) / 1.6 * 1e3}]
+    set line [dict get [run_block line 3.3] reg_mv_per_v]
+    list [expr {abs($line / $hand - 1) < 0.01}] [format %.3f $hand]
+} -result {1 0.501}
+
+# MN5 keeps its drain 50 mV above saturation at ss, -40 C and 2.0 V, here
+# with the kit's nominal resistors.
+test mn5-headroom-ss-cold {MN5 is saturated with 50 mV to spare at ss, -40 C, 2.0 V} -body {
+    set text [string map [list "print vref vref_err_pct idd_ua" \
+        "let mn5_margin_mv = (@m.xdut.xmn5.msky130_fd_pr__nfet_g5v0d10v5\[vds\] - @m.xdut.xmn5.msky130_fd_pr__nfet_g5v0d10v5\[vdsat\]) * 1e3\nprint mn5_margin_mv"] \
+        [bench_text dc]]
+    set margin [dict get [run_block dc 2.0 $text ss -40] mn5_margin_mv]
+    expr {$margin >= 50 ? "saturated" : "[format %.1f $margin] mV"}
+} -result saturated
+
+# PSRR
+# VREF = 0.6 + 0.01 VDD passes 1 % of the supply ripple: 40 dB, and 0.0099
+# gives 40.087 dB.
+test bench-psrr-hand {psrr against 20 log10 of the ripple ratio} -body {
+    list [format %.3f [dict get [run_bench psrr "0.6 + 0.01 * v(VDD)" 1.0] psrr_1k_db]] \
+        [format %.3f [dict get [run_bench psrr "0.6 + 0.0099 * v(VDD)" 1.0] psrr_1k_db]]
+} -result {40.000 40.087}
+
+test bench-psrr-rails {psrr gives no figure where the operating point is off the rails} -body {
+    dict exists [run_bench psrr "0.6 + 0.01 * v(VDD)" 3.6] psrr_1k_db
+} -result 0
+
+# NOISE
+# A stand-in of ideal sources has no noise, which the bench refuses.
+test bench-noise-zero {noise refuses a figure that is not positive} -body {
+    set figures [run_bench noise 0.6 1.0]
+    list [dict exists $figures vn_uvrms] [dict get $figures status]
+} -result {0 1}
+
+# The block at tt: the printed density, integrated by the trapezoid rule
+# over 0.1 to 10 Hz, against the bench's own integral.
+test bench-noise-block {noise at tt against a trapezoid integral of its density} -body {
+    set text [string map {"setplot noise2" "setplot noise1\nwrdata density.txt onoise_spectrum\nsetplot noise2"} [bench_text noise]]
+    set figure [dict get [run_block noise 3.3 $text] vn_uvrms]
+    set handle [open [file join $scratch block_noise_3.3_nominal density.txt]]
+    set points {}
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 2} {
+            lappend points $line
+        }
+    }
+    close $handle
+    set sum 0.0
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low f0 d0
+        lassign $high f1 d1
+        set sum [expr {$sum + 0.5 * ($d0 * $d0 + $d1 * $d1) * ($f1 - $f0)}]
+    }
+    set hand [expr {sqrt($sum) * 1e6}]
+    list [llength $points] [expr {abs($figure / $hand - 1) < 0.02}] [expr {$figure > 10 && $figure < 1000}]
+} -result {41 1 1}
+
+# GENERATED BENCHES
+test bench-schematics-current {the committed bench schematics are those the generator types out} -body {
+    set fresh [file join $scratch generated]
+    file mkdir $fresh
+    exec tclsh [file join $::root xschem benches benches.tcl] $fresh
+    set stale {}
+    foreach path [lsort [glob -directory $fresh *.sch]] {
+        set name [file tail $path]
+        set handle [open $path]
+        set new [read $handle]
+        close $handle
+        set handle [open [file join $::root xschem benches $name]]
+        set old [read $handle]
+        close $handle
+        if {$new ne $old} {
+            lappend stale $name
+        }
+    }
+    set stale
+} -result {}
+
+# Every net of the block's subcircuit, but the supplies, is held within the rails.
+test bench-nets-complete {the benches hold every net of the netlisted block} -body {
+    set handle [open [file join $::root build sky130 banba.spice]]
+    set text [read $handle]
+    close $handle
+    set nets [mirlaw::loop::cell_nets $text banba]
+    lsort [lmap net $nets {expr {$net in {vdd vss vref} ? [continue] : $net}}]
+} -result [lsort $mirlaw::block_nets]

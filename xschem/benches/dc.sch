@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
+T {dc bench, typed out by xschem/benches/benches.tcl} 0 -120 0 0 0.3 0.3 {}
+C {vsource.sym} 0 0 0 0 {name=Vdd value="\\\{vdd\\\}"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=GND}
 C {banba.sym} 200 0 0 0 {name=xdut}
@@ -15,25 +16,22 @@ C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
 .nodeset v(xdut.g)=\\\{vdd-1.5\\\} v(xdut.x)=0.9 v(xdut.y)=0.75 v(xdut.a)=0.6 v(xdut.b)=0.6 v(xdut.at)=0.53 v(xdut.bt)=0.53 v(xdut.e2)=0.54 v(xdut.t)=1.6 v(xdut.s5)=0.15 v(xdut.tb)=\\\{vdd-0.9\\\} v(xdut.nb)=0.75 v(xdut.sn)=1.1 v(xdut.sd)=0
 .control
 set num_threads=1
+option noopiter
 op
-let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
-if worst > 100
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1)
+if out > 0
 option gminsteps=0
 op
-let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1)
 option gminsteps=1
 end
-if worst > 100
-option gminsteps=0 srcsteps=0
-op
-let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
-option gminsteps=1 srcsteps=1
+if out > 0
+echo mirlaw: the operating point stays outside the rails
+quit 1
 end
-if worst < 100
 let vref = v(vref)
 let vref_err_pct = (v(vref) / 0.6 - 1) * 100
 let idd_ua = -i(vdd) * 1e6
 print vref vref_err_pct idd_ua
-end
 .endc
 "}

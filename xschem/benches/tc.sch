@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
+T {tc bench, typed out by xschem/benches/benches.tcl} 0 -120 0 0 0.3 0.3 {}
+C {vsource.sym} 0 0 0 0 {name=Vdd value="\\\{vdd\\\}"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=GND}
 C {banba.sym} 200 0 0 0 {name=xdut}
@@ -15,37 +16,32 @@ C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
 .nodeset v(xdut.g)=\\\{vdd-1.5\\\} v(xdut.x)=0.9 v(xdut.y)=0.75 v(xdut.a)=0.6 v(xdut.b)=0.6 v(xdut.at)=0.53 v(xdut.bt)=0.53 v(xdut.e2)=0.54 v(xdut.t)=1.6 v(xdut.s5)=0.15 v(xdut.tb)=\\\{vdd-0.9\\\} v(xdut.nb)=0.75 v(xdut.sn)=1.1 v(xdut.sd)=0
 .control
 set num_threads=1
+option noopiter
 let vrefs = vector(34)
 let index = 0
 let bad = 0
 foreach temperature -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
 option temp = $temperature
 op
-let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
-if worst > 100
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1)
+if out > 0
 option gminsteps=0
 op
-let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1)
 option gminsteps=1
 end
-if worst > 100
-option gminsteps=0 srcsteps=0
-op
-let worst = abs(v(xdut.a)) + abs(v(xdut.b)) + abs(v(xdut.at)) + abs(v(xdut.bt)) + abs(v(xdut.e2)) + abs(v(xdut.s5)) + abs(v(xdut.x)) + abs(v(xdut.y)) + abs(v(xdut.g)) + abs(v(xdut.t)) + abs(v(xdut.sn)) + abs(v(xdut.tb)) + abs(v(xdut.nb))
-option gminsteps=1 srcsteps=1
-end
-if worst > 100
+if out > 0
 let bad = bad + 1
+echo mirlaw: outside the rails at $temperature C
 else
 let vrefs[index] = v(vref)
 end
 let index = index + 1
 end
-let vmax = maximum(vrefs)
-let vmin = minimum(vrefs)
-let tc_ppm = (vmax - vmin) / mean(vrefs) / 165 * 1e6
-if bad < 0.5
-print tc_ppm
+if bad > 0
+quit 1
 end
+let tc_ppm = (maximum(vrefs) - minimum(vrefs)) / mean(vrefs) / 165 * 1e6
+print tc_ppm
 .endc
 "}

@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# Types out the deck benches of the block into xschem/benches/:
+#     tclsh xschem/benches/benches.tcl [FOLDER]
+# Their control code comes from lib/benches.tcl and their node guesses from
+# the SKY130 kit facts.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+set out [expr {[llength $argv] > 0 ? [lindex $argv 0] : $here}]
+lappend auto_path [file join $root lib]
+package require mirlaw
+
+set kit [mirlaw::kit sky130A]
+set spec [source [file join $root spec banba.tcl]]
+set vref [dict get $spec sky130A vref]
+set voltages [mirlaw::bench_voltages xdut $mirlaw::block_nets vref]
+set supply v(vdd)
+set nodeset [mirlaw::nodeset_line xdut [dict get $kit block nodeset]]
+
+# Text inside an xschem attribute value
+proc quoted {text} {
+    return [string map [list \\ \\\\\\\\ \{ \\\\\\\{ \} \\\\\\\} \" \\\\\\\"] $text]
+}
+
+proc schematic {name source control} {
+    global out nodeset
+    set text "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    append text "T {$name bench, typed out by xschem/benches/benches.tcl} 0 -120 0 0 0.3 0.3 {}\n"
+    append text "C {vsource.sym} 0 0 0 0 {name=Vdd value=\"[quoted $source]\"}\n"
+    append text "C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}\n"
+    append text "C {gnd.sym} 0 30 0 0 {name=l2 lab=GND}\n"
+    append text "C {banba.sym} 200 0 0 0 {name=xdut}\n"
+    append text "C {lab_pin.sym} 160 -20 0 0 {name=l3 lab=vdd}\n"
+    append text "C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}\n"
+    append text "C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}\n"
+    set code "\n$nodeset\n.control\n$control.endc\n"
+    append text "C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value=\"[quoted $code]\"}\n"
+    set handle [open [file join $out $name.sch] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+schematic dc "{vdd}" [mirlaw::bench_dc $voltages $supply $vref]
+schematic tc "{vdd}" [mirlaw::bench_tc $voltages $supply]
+schematic line "{vdd}" [mirlaw::bench_line $voltages]
+schematic psrr "{vdd} ac 1" [mirlaw::bench_psrr $voltages $supply]
+schematic noise "{vdd} ac 1" [mirlaw::bench_noise $voltages $supply]

@@ -1,0 +1,41 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {noise bench, typed out by xschem/benches/benches.tcl} 0 -120 0 0 0.3 0.3 {}
+C {vsource.sym} 0 0 0 0 {name=Vdd value="\\\{vdd\\\} ac 1"}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {gnd.sym} 0 30 0 0 {name=l2 lab=GND}
+C {banba.sym} 200 0 0 0 {name=xdut}
+C {lab_pin.sym} 160 -20 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}
+C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}
+C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
+.nodeset v(xdut.g)=\\\{vdd-1.5\\\} v(xdut.x)=0.9 v(xdut.y)=0.75 v(xdut.a)=0.6 v(xdut.b)=0.6 v(xdut.at)=0.53 v(xdut.bt)=0.53 v(xdut.e2)=0.54 v(xdut.t)=1.6 v(xdut.s5)=0.15 v(xdut.tb)=\\\{vdd-0.9\\\} v(xdut.nb)=0.75 v(xdut.sn)=1.1 v(xdut.sd)=0
+.control
+set num_threads=1
+option noopiter
+op
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1)
+if out > 0
+option gminsteps=0
+op
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1)
+end
+if out > 0
+echo mirlaw: the operating point stays outside the rails
+quit 1
+end
+noise v(vref) vdd dec 20 0.1 10
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+if vn_uvrms > 0
+print vn_uvrms
+else
+echo mirlaw: output noise is not a positive number
+quit 1
+end
+.endc
+"}

@@ -37,12 +37,26 @@ The tests alone:
 
 The block has one topology for both kits (`xschem/banba.sch`, typed out by `xschem/banba_sch.tcl`). Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and the symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`) read only their own kit's pair. The kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
-| Benches | Figures |
-|---|---|
-| `xschem/benches/dc.sch` | `vref`, `vref_err_pct` against 0.6 V, `idd_ua` |
-| `xschem/benches/tc.sch` | `tc_ppm`, the box method over -40 to 125 C in 5 C steps |
+## Benches
 
-Each operating point of the benches starts from node guesses, and where the solution lands outside the rails it is solved again without gmin stepping and then without source stepping. The kit's xhigh_po model turns to negative resistance at large voltages, and gmin stepping has led the solver to solutions with nodes at kilovolts. A point that stays outside the rails prints no figure, so the run fails.
+The benches hold the block to the rows of the specification. signoff runs each of them at every corner of the lock, on the schematic until the block is laid out and on the extracted netlist after that.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| `dc` | operating point | `vref`, `vref_err_pct` against 0.6 V, `idd_ua` |
+| `tc` | one operating point per temperature, -40 to 125 C in 5 C steps | `tc_ppm` by the box method, (max - min) / (mean x 165 K) |
+| `line` | one operating point per supply value, 2.0 to 3.6 V in 20 mV steps | `reg_mv_per_v`, (max - min) / 1.6 V |
+| `loop` | two ac runs through a probe in net G | `pm_deg`, `gain_db` (at 0.01 Hz), `ugf_hz` |
+| `psrr` | ac of 1 V on the supply, at 1 kHz | `psrr_1k_db` |
+| `noise` | `.noise` at VREF, integrated from 0.1 to 10 Hz | `vn_uvrms` |
+
+The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
+
+Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again from the node guesses by source stepping, and a point that stays outside gives no figure and ends the run with status 1. The first solve goes straight to gmin stepping (ngspice's `noopiter`), because a plain Newton start from the node guesses can step a resistor body far enough for ngspice to stop with an error, and was seen to converge loosely at the hot end of the tc sweep. The runs behind this are in `doc/design_review.rst` (finding 20).
+
+The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
+
+`psrr` and `noise` solve their operating point by the same guarded steps and keep the solver settings that gave it, so the ac and noise analyses linearise around that point. A noise figure that is not a positive number voids the run, because the kit can give a fully-on nfet_g5v0d10v5 negative thermal noise.
 
 ## Sign-off
 
@@ -72,7 +86,8 @@ Until `mirlaw size` sets them, the sizes are the provisional ones in `layout/sky
 | `bin/mirlaw`, `lib/`, `kits/` | the tool, its Tcl package and the kit facts |
 | `tables/` | coefficient tables written by `mirlaw characterize` |
 | `spec/banba.tcl` | design targets per kit |
-| `xschem/` | the block's schematic, per-kit symbols and xschemrc, the benches |
+| `xschem/` | the block's schematic, per-kit symbols and xschemrc, the benches and their generator |
+| `lib/benches.tcl`, `lib/loop.tcl` | the benches' control code and the loop probe |
 | `netlist/<kit>/` | per-kit cell netlists (`bjt_array`, `mirror`, `pstack`) typed out by `netlist/cells.tcl` |
 | `tools/` | the short-run comparison, the Monte Carlo benchmark and the ladder plots |
 | `doc/ladder.md` | the current-ladder study |
