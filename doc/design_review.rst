@@ -2,11 +2,11 @@
 Design review
 =============
 
-The plan for the Banba reference and the mirlaw sizing tool was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed plan gave findings 13 to 17. Finding 11 was rejected. No limit of the specification was eased by any fix.
+The plan for the Banba reference and the mirlaw sizing tool was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed plan gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23. Finding 11 was rejected. No limit of the specification was eased by any fix.
 
 The numbering, failing cases and severities are those of the design review of the plan. The fixes are in the plan itself (Banba reference and the mirlaw sizing tool).
 
-Three build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py`` and the tests of ``mirlaw characterize`` and ``mirlaw size``. The ``dc`` and ``tc`` benches hold the SKY130 schematic of the block to its first rows. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
+Four build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py``, the tests of ``mirlaw characterize`` and ``mirlaw size``, and the tests of the benches. The ``dc``, ``tc``, ``line``, ``loop``, ``psrr`` and ``noise`` benches hold the SKY130 schematic of the block to its rows at the nine corners of the lock. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
 
 Findings
 ========
@@ -38,7 +38,7 @@ Findings
      - ``pfet_g5v0d10v5`` at L = 40 um stops with "could not find a valid modelname", and the 50/20 stacks that meet the mirror lines put about 53 pF on G (pole near 7 kHz, about 175 us to settle).
      - high
      - Lmax is a kit fact. A long mirror is either a series stack of segments of 20 um or less, drawn alike in schematic and layout, or a source-degenerated device. ``size`` picks the cheaper form that holds the G pole above 17 kHz at ss_cold. The SKY130 characterize unit keeps L at 5 um or less so that areas up to 16 stay in the model.
-     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. ``size`` draws the mirror as series stacks of 20 um segments and prints the G pole, and the mirror cell's lvs holds the stacked row. Not built yet: the ``startup`` and ``loop`` benches at ss_cold, and the degenerated mirror form (pending row ``mirlaw:miss:size_mirror_degeneration``).
+     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. ``size`` draws the mirror as series stacks of 20 um segments and prints the G pole, and the mirror cell's lvs holds the stacked row. The ``loop`` bench reads the G pole's effect at every corner (73.6 degrees at ss_cold on the schematic). Not built yet: the ``startup`` bench at ss_cold, and the degenerated mirror form (pending row ``mirlaw:miss:size_mirror_degeneration``).
    * - 4
      - Parallel npn13G2 cannot share one schematic instance
      - Q1 and Q2 need 16 and 128 devices on SG13G2 but 1 and 8 on SKY130 under one instance name, and ``m=16`` shares one mismatch draw (sigma(VBE) 2.41 mV against 0.63 mV for 16 separate devices).
@@ -92,13 +92,13 @@ Findings
      - signoff puts the extracted netlist in place of the block and lets a deck probe nets but not cut them, so a probe at G works on the schematic only and the phase_margin row could never be measured after extraction.
      - high
      - ``loop`` is a ``command`` bench. Its script splits net G of ``$SIGNOFF_NETLIST``, inserts a Tian probe between the two parts (DC unchanged) and runs both AC analyses. Where the cut falls is set by finding 16.
-     - Not built yet. The script's tests on a one-pole loop with a hand-computed phase margin and on a netlist without net G, which must fail, then the phase_margin row at every corner after extraction.
+     - In part. The loop tests ``loop-one-pole`` and ``loop-two-pole`` (margin within 1 degree and unity-gain frequency within 2 % of a hand solution), ``loop-no-net``, ``loop-no-nmos``, ``loop-no-pmos`` and ``loop-nmos-gate`` (each must fail), and ``loop-block-second-cut`` (the block at tt cut at G and at MN5's gate reads the same loop gain, 34.972 dB both). The phase_margin row holds the schematic at seven corners (63.2 to 77.4 degrees) and gives no figure at the two low-resistor crossings, where the loop gain is below 1. Not built yet: the same row after extraction, which needs the block's layout.
    * - 13
      - The two-stage amplifier needs 100 to 150 pF at X on SKY130
      - At ss_cold with about 19 pF on G, a shunt C_X of 100 pF gives 44 degrees and 150 pF gives 52 degrees (50,000 to 75,000 um2 at 2 fF/um2), and a Miller capacitor from X to G gives only 10 to 17 degrees.
      - high
      - MN5 is source-degenerated to about 0.2 to 0.3 of MPD's transconductance, which brings C_X to about 10 to 15 pF. The Miller option is dropped. ``size`` computes C_X and counts its area, and the layout may place it over other cells.
-     - In part. ``size`` computes C_X (11.6 pF on SKY130) and counts it in the area estimate. The ss_cold headroom holds MN5's degeneration to a gm ratio of 1.15 (pending row ``mirlaw:miss:mn5_gm_ratio``). Not built yet: the phase_margin row at every corner after extraction, and the area row. See also case 2 of the second review below.
+     - In part. ``size`` computes C_X (11.6 pF on SKY130) and counts it in the area estimate. At the gm ratio of 1.15 that the ss_cold headroom left, the ``loop`` bench measures 63.2 to 77.4 degrees on the schematic at seven corners, so the plan no longer asks for 0.2 to 0.3 (finding 18). Not built yet: the phase_margin row after extraction, and the area row. See also case 2 of the second review below.
    * - 14
      - Start-up from zero cannot charge X within 100 us
      - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
@@ -110,13 +110,13 @@ Findings
      - With 0.6 uA for amplifier and start-up and 0.5 uA of it in the pair, MPD gets at most 0.1 uA, and at gm/ID of 8.3 with 19 pF on G the pole sits at 7.4 kHz, below 17 kHz.
      - medium
      - MPD carries at least 0.25 uA per 19 pF on G, and the current table carries it (about 0.9 uA for amplifier and start-up, 3.9 uA in total at 27 C).
-     - In part. ``size`` sets MPD to at least 0.25 uA per 19 pF on G (0.5 uA for 8.9 pF on SKY130, G pole 34 kHz at tt), and supply_current is met on the schematic at ss_hot and ff_hot. Not built yet: the ``loop`` and ``startup`` benches.
+     - In part. ``size`` sets MPD to at least 0.25 uA per 19 pF on G (0.5 uA for 8.9 pF on SKY130, G pole 34 kHz at tt), and supply_current is met on the schematic at ss_hot and ff_hot. The ``loop`` bench gives 5.1 to 11.2 kHz of unity-gain frequency at the seven corners where the loop regulates. Not built yet: the ``startup`` bench.
    * - 16
      - The loop cut through MPD's diode misreads the margin
      - A cut at the gate terminals separates MPD's gate from its drain, and the bench then reads 101.5 dB and 65.5 kHz where a probe in MN5's drain reads 57.2 dB and 8.6 kHz, and about 90 degrees on loops whose true margin is 32 to 63 degrees.
      - medium
      - The cut separates the NMOS drain and capacitor terminals on G (MN5 and the start-up pull-down) from every PMOS terminal, and MPD's gate-drain tie stays whole.
-     - Not built yet. The loop script's test on a diode inner loop inside an outer loop of known margin.
+     - The loop test ``loop-diode-inner``: a diode loop at 100 MHz inside an outer loop of 52.5 degrees. The bench's cut reads the outer margin within 1 degree, and a cut that moves the diode's drain to the drive side reads the diode's own 90 degrees. ``loop-sides`` holds the sorting of NMOS drains, capacitors and a stacked PMOS subcircuit.
    * - 17
      - Amplifier sensitivity twice too high, area not allocated by the law of area
      - At tt and k = 0.85, 1 mV in series with the amplifier input moves VREF by 1.185 %, about 1.0 % per mV at k = 1 rather than 2, and the wrong value would give the pair and load 60,600 um2 instead of about 15,400 um2.
@@ -124,10 +124,47 @@ Findings
      - The budget table is corrected. ``size`` spends area by the law of area (A_i proportional to K_i, total (sum of K_i)^2 / sigma^2) and prints the split it chose.
      - In part. The size tests ``size-sensitivity-*`` (ideal core, each within 5 %), ``split-two-sources`` and ``split-two-sources-reversed`` (24 and 12 um2 of 36 um2 in either order). Not built yet: the perturbation checks in ``check``.
 
+   * - 18
+     - RS5's drop and the mirror's gm/ID leave no headroom at ss_cold
+     - MPD shares the mirror's VSG and so its gm/ID. At the G-pole rule's 8.1 /V and r = 0.25 the RS5 drop is 0.44 V, and the first headroom rule sums to 2.05 V at ss_cold, over the 2.0 V supply.
+     - high
+     - The first headroom rule computes the RS5 drop at every point from the r that ``size`` chose and MPD's gm/ID there. ``size`` trades r, C_X and the mirror form under it, and r = 0.2 to 0.3 is no longer asked for where the loop bench shows the margin.
+     - In part. The ``loop`` bench at every corner (63.2 to 77.4 degrees at r = 1.15 on the schematic, no figure at the two low-resistor crossings). The test ``mn5-headroom-ss-cold`` fails, listed as ``mirlaw:miss:mn5-headroom-ss-cold``: ``size`` judged the headroom by a 20 um test stack, and the block's MN5 keeps 19.8 mV of VDS - VDSAT at ss_cold. Not built yet: the headroom rule from the chosen devices in ``size``.
+   * - 19
+     - A start-up pull-down limited for a 1.0 V peak is too slow at ss_cold
+     - With MPD at a quarter of the mirror, a 1.0 V peak caps the pull-down at 0.42 uA, G must fall about 1.33 V before release (61 us on 19 pF), and the G pole adds about 32 us, so the best case is 87 to 91 us.
+     - high
+     - MPD may carry more than its G-pole minimum, which raises the allowed pull-down current in proportion, and the limit tracks the supply. The extra current counts in the supply current.
+     - Not built yet. The ``startup`` bench (startup_time, zero_state and zero_state_mc at every corner) and a project row on ``vref_peak_v``.
+   * - 20
+     - The rails check does not guard every bench's operating point
+     - The start-up bench takes its own operating point as the reference of both figures, and the loop linearises around its own point, so a false solution makes a good circuit fail or gives the margin of no real state.
+     - medium
+     - Every operating point that a bench solves or linearises around is held net by net within the rails and solved again where it is not, or is taken from the guarded ``dc`` run.
+     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V and solve again by source stepping. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. Not built yet: the ``startup`` bench. The first solve of each point now starts with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
+   * - 21
+     - Headroom held at nine points while the sweeps reach worse ones
+     - The tc sweep at ss_cold_2v0_rlow ends at ss, 2.0 V, 125 C with low resistors, and the line sweep at ss_hot passes through ss, 2.0 V, 125 C with high resistors, where the mirror's VSG is largest.
+     - medium
+     - ``size`` holds the headroom rules at both ends of the temperature sweep and at 2.0 V for every corner of the lock.
+     - In part. The ``tc`` and ``line`` benches run at all nine corners, and both miss at the two low-resistor crossings (226 and 373 ppm/C, 30.8 and 40.2 mV/V), listed on ``signoff/pending``. Not built yet: the rule in ``size``.
+   * - 22
+     - The saturation rule rejects devices that are in triode by design
+     - In a four-segment stack only the drain-side segment is saturated, and a released sense copy runs at 1.43 times the sink until it leaves saturation, so the rule as first written rejects every stacked mirror and every working start-up.
+     - medium
+     - The rule applies to a stack at its drain-side segment and to the start-up's sense and hysteresis copies at the trip point.
+     - Not built yet. The headroom tests of ``size`` and the ``startup`` bench's release point.
+   * - 23
+     - Headroom won by cutting MN5's degeneration loses the phase margin
+     - A point that met every headroom rule did so by cutting RS5 from 365 to 20 um, which added 14 to 21 dB of loop gain and left 3.9 degrees at tt and -6.7 degrees at ff_cold.
+     - high
+     - The pair's tail current is a lever of its own: a smaller tail lowers the first stage's gm and the unity-gain frequency without taking MN5's headroom. The start-up must then charge X.
+     - In part. The ``loop`` bench at every corner, which would read such a point's margin. Not built yet: the resize, and the MN5 and tail headroom rows of the ``dc`` bench.
+
 Cases from a second review
 ==========================
 
-Three more cases were raised against the plan. Nothing was simulated for them. Each one bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17), Cases 1 and 3 stay open under their own pending rows until their rules are built, and case 2 is now held by ``size``.
+Three more cases were raised against the plan by reading it. Each bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17). Each was then run in the shortest simulation that shows it, on the SKY130 schematic of commit 958048a. Case 2 held, and cases 1 and 3 stay open until the ``startup`` bench and ``check`` are built.
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +179,14 @@ Three more cases were raised against the plan. Nothing was simulated for them. E
      - Both start-up rows pass a circuit that never starts
      - At ss_cold a mismatch sample's start-up can release at 0.45 of the design current and leave the core near VREF = 0.27 V. Against that sample's own wrong operating point, zero_err_pct reads 0 % and t_settle_us settles around the wrong value. A signed error reads -55 % or -100 % and passes a row that has only a maximum.
      - In the ``startup`` bench, zero_err_pct is the absolute error at 100 us against the design VREF. The bench fails unless its ``dc`` reference value is itself within 10 % of the design VREF.
-     - Not built yet. Pending row ``mirlaw:miss:startup_dead_pass``.
+     - Not built yet. Pending row ``mirlaw:miss:startup_dead_pass``. The rule is in the plan's description of the ``startup`` bench. With no start-up bench there was no run that could show it.
    * - 2
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Fixed in ``size``, which holds the rule before it writes (tests ``headroom-limit`` and ``headroom-both-drops``). Its cost is the gm ratio of 1.15, listed as ``mirlaw:miss:mn5_gm_ratio``.
+     - Still open. ``size`` holds the rule (tests ``headroom-limit`` and ``headroom-both-drops``), but with the VSG of a 20 um test stack. On the block, MN5 keeps 19.8 mV of VDS - VDSAT at ss_cold and -4.3 mV at ff_cold (``dc`` bench with MN5's operating point printed, ``signoff sim ... --schematic``), and is in triode at both low-resistor crossings. The test ``mn5-headroom-ss-cold`` fails (-35.3 mV at ss, -40 C, 2.0 V with nominal resistors) and is listed as ``mirlaw:miss:mn5-headroom-ss-cold``.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.
      - ``check --from`` runs the perturbation decks as well, and their time is budgeted in CI. One more perturbation is added on a first-stage load device (1 mV in series with its gate).
-     - Not built yet. Pending row ``mirlaw:miss:check_perturbation_ci``.
+     - Not built yet. Pending row ``mirlaw:miss:check_perturbation_ci``. The load term is real: 1 mV in series with MN4's gate at tt moves VREF by -1.131 % (a deck outside the project on the netlist of commit 958048a), as much as the pair's offset.
