@@ -98,7 +98,7 @@ Findings
      - At ss_cold with about 19 pF on G, a shunt C_X of 100 pF gives 44 degrees and 150 pF gives 52 degrees (50,000 to 75,000 um2 at 2 fF/um2), and a Miller capacitor from X to G gives only 10 to 17 degrees.
      - high
      - MN5 is source-degenerated to about 0.2 to 0.3 of MPD's transconductance, which brings C_X to about 10 to 15 pF. The Miller option is dropped. ``size`` computes C_X and counts its area, and the layout may place it over other cells.
-     - In part. ``size`` computes C_X (11.6 pF on SKY130) and counts it in the area estimate. At the gm ratio of 1.15 that the ss_cold headroom left, the ``loop`` bench measures 63.2 to 77.4 degrees on the schematic at seven corners, so the plan no longer asks for 0.2 to 0.3 (finding 18). Not built yet: the phase_margin row after extraction, and the area row. See also case 2 of the second review below.
+     - In part. ``size`` computes C_X (11.6 pF on SKY130) and counts it in the area estimate. At the gm ratio of 1.15 that the ss_cold headroom left, the ``loop`` bench measures 63.2 to 77.4 degrees on the schematic at seven corners, so a ratio of 0.2 to 0.3 is no longer asked for (finding 18). Not built yet: the phase_margin row after extraction, and the area row. See also case 2 of the second review below.
    * - 14
      - Start-up from zero cannot charge X within 100 us
      - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
@@ -164,7 +164,7 @@ Findings
 Cases from a second review
 ==========================
 
-Three more cases were raised against the plan by reading it. Each bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17). Each was then run in the shortest simulation that shows it, on the SKY130 schematic of commit 958048a. Case 2 held, and cases 1 and 3 stay open until the ``startup`` bench and ``check`` are built.
+Three more cases were raised against the design by reading it. Each bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17). Each was then run in the shortest simulation that shows it, on the SKY130 schematic of commit 958048a. Case 2 held, and cases 1 and 3 stay open until the ``startup`` bench and ``check`` are built.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ Three more cases were raised against the plan by reading it. Each bears on a fix
      - Both start-up rows pass a circuit that never starts
      - At ss_cold a mismatch sample's start-up can release at 0.45 of the design current and leave the core near VREF = 0.27 V. Against that sample's own wrong operating point, zero_err_pct reads 0 % and t_settle_us settles around the wrong value. A signed error reads -55 % or -100 % and passes a row that has only a maximum.
      - In the ``startup`` bench, zero_err_pct is the absolute error at 100 us against the design VREF. The bench fails unless its ``dc`` reference value is itself within 10 % of the design VREF.
-     - Not built yet. Pending row ``mirlaw:miss:startup_dead_pass``. The rule is in the plan's description of the ``startup`` bench. With no start-up bench there was no run that could show it.
+     - Not built yet. Pending row ``mirlaw:miss:startup_dead_pass``. The rule stands in the description of the ``startup`` bench (Banba reference and the mirlaw sizing tool, Benches). With no start-up bench there was no run that could show it.
    * - 2
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
