@@ -2,8 +2,8 @@
 # The xhigh_po model turns to negative resistance at large voltages, so an
 # operating point can land on a false solution with nets far outside the
 # rails. Every point that a bench solves is held net by net between -0.1 V
-# and the supply plus 0.1 V; a point outside is solved again by source
-# stepping from the node guesses, and a point still outside gives no figure.
+# and the supply plus 0.1 V. A point outside is solved again by source
+# stepping, and a point still outside gives no figure.
 
 namespace eval mirlaw {
     # Nets of the block that the benches hold within the rails
@@ -23,8 +23,9 @@ proc mirlaw::rails_count {voltages supply} {
 # Control lines that solve an operating point and leave in `out` the number
 # of voltages outside the rails. The first solve skips the plain Newton
 # start (noopiter, set once by rails_setup), because from the node guesses
-# it can step a resistor to 1e80 V, where ngspice stops with an error. The
-# second solve turns gmin stepping off, which leaves source stepping.
+# it can step a resistor body so far that the model's power term overflows
+# and ngspice stops with an error. The second solve turns gmin stepping
+# off, which leaves source stepping.
 # With keep, a solve that needed the second try leaves gmin stepping off,
 # so that an ac or noise analysis after it solves along the same path.
 proc mirlaw::guarded_op {voltages supply {keep 0}} {

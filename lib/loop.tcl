@@ -83,10 +83,10 @@ proc mirlaw::loop::terminal_side {element index subckts} {
     if {$kind eq "c" || [regexp {cap_mim|cmim|cap_var|capacitor} $model]} {
         return drive
     }
-    if {$kind eq "m" || ($kind eq "x" && [regexp {pfet|pmos|nfet|nmos} $model])} {
-        if {[regexp {pfet|pmos} $model]} {
-            return load
-        }
+    if {($kind eq "m" || $kind eq "x") && [regexp {pfet|pmos} $model]} {
+        return load
+    }
+    if {($kind eq "m" || $kind eq "x") && [regexp {nfet|nmos} $model]} {
         if {$index == 0} {
             return drive
         }
@@ -95,7 +95,10 @@ proc mirlaw::loop::terminal_side {element index subckts} {
     if {$kind eq "x" && [dict exists $subckts $model]} {
         set inner [lindex [dict get $subckts $model ports] $index]
         set sides [lsort -unique [net_sides [dict get $subckts $model body] $inner $subckts]]
-        if {[llength $sides] != 1} {
+        if {[llength $sides] == 0} {
+            error "subcircuit $model has no device on its port $inner"
+        }
+        if {[llength $sides] > 1} {
             error "subcircuit $model holds both sides of the cut on its port $inner"
         }
         return [lindex $sides 0]

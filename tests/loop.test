@@ -161,6 +161,16 @@ test loop-nmos-gate {an NMOS gate on G has no side and fails} -body {
     mirlaw::loop::classify "$::devices.subckt banba VDD VSS VREF\nxd G G VSS VSS pfet_diode\nxs A G VSS VSS nfet_sink\n.ends\n" banba G
 } -returnCodes error -result {an NMOS (nfet_sink) has its gate on the cut net}
 
+test loop-unknown-model {a MOS whose model is neither kind fails} -body {
+    mirlaw::loop::classify "$::devices.subckt banba VDD VSS VREF\nxd G G VSS VSS pfet_diode\nm1 G A VSS VSS nch\n.ends\n" banba G
+} -returnCodes error -result {no side of the cut for a M element (nch)}
+
+test loop-mixed-subckt {a subcircuit with both sides on one port fails} -body {
+    set text "$::devices.subckt mixed d g\nx1 d g 0 0 pfet_diode\nx2 d g 0 0 nfet_sink\n.ends\n"
+    append text ".subckt banba VDD VSS VREF\nxd G G VSS VSS pfet_diode\nxs G A VSS VSS nfet_sink\nxm G A mixed\n.ends\n"
+    mirlaw::loop::classify $text banba G
+} -returnCodes error -result {subcircuit mixed holds both sides of the cut on its port d}
+
 test loop-no-cell {a netlist without the cell fails} -body {
     mirlaw::loop::classify "$::devices" banba G
 } -returnCodes error -result {the netlist has no subcircuit banba}

@@ -52,7 +52,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 
 The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
 
-Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again from the node guesses by source stepping, and a point that stays outside gives no figure and ends the run with status 1. The first solve goes straight to gmin stepping (ngspice's `noopiter`), because a plain Newton start from the node guesses can step a resistor body far enough for ngspice to stop with an error, and was seen to converge loosely at the hot end of the tc sweep. The runs behind this are in `doc/design_review.rst` (finding 20).
+Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again by source stepping, and a point that stays outside gives no figure and ends the run with status 1. The first solve goes straight to gmin stepping (ngspice's `noopiter`), because a plain Newton start from the node guesses can step a resistor body far enough for ngspice to stop with an error, and was seen to converge loosely at the hot end of the tc sweep. The runs behind this are in `doc/design_review.rst` (finding 20).
 
 The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
 
