@@ -112,22 +112,27 @@ proc mirlaw::bench_line {voltages} {
     return $text
 }
 
-# VREF against an ac source of 1 V on the supply, at 1 kHz.
-proc mirlaw::bench_psrr {voltages supply} {
+# A small-signal bench: the analysis around a guarded operating point,
+# whose solver settings it keeps, and one figure that must lie above a
+# floor. A nan fails the comparison too.
+proc mirlaw::small_signal_bench {voltages supply analysis figure floor message} {
     set text [rails_setup]
     append text [required_op $voltages $supply 1]
-    append text "ac lin 1 1e3 1e3\nlet psrr_1k_db = -db(v(vref))\n"
-    append text "if psrr_1k_db > -1e3\nprint psrr_1k_db\nelse\necho mirlaw: no supply rejection figure\nquit 1\nend\n"
+    append text "$analysis\nif $figure > $floor\nprint $figure\nelse\necho mirlaw: $message\nquit 1\nend\n"
     return $text
+}
+
+# VREF against an ac source of 1 V on the supply, at 1 kHz.
+proc mirlaw::bench_psrr {voltages supply} {
+    return [small_signal_bench $voltages $supply "ac lin 1 1e3 1e3\nlet psrr_1k_db = -db(v(vref))" \
+        psrr_1k_db -1e3 "no supply rejection figure"]
 }
 
 # Output noise at VREF integrated from 0.1 to 10 Hz. The kit can give a
 # device negative thermal noise, so a figure that is not a positive number
 # voids the run.
 proc mirlaw::bench_noise {voltages supply} {
-    set text [rails_setup]
-    append text [required_op $voltages $supply 1]
-    append text "noise v(vref) vdd dec 20 0.1 10\nsetplot noise2\nlet vn_uvrms = onoise_total * 1e6\n"
-    append text "if vn_uvrms > 0\nprint vn_uvrms\nelse\necho mirlaw: output noise is not a positive number\nquit 1\nend\n"
-    return $text
+    return [small_signal_bench $voltages $supply \
+        "noise v(vref) vdd dec 20 0.1 10\nsetplot noise2\nlet vn_uvrms = onoise_total * 1e6" \
+        vn_uvrms 0 "output noise is not a positive number"]
 }
