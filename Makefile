@@ -29,10 +29,12 @@ netlists:
 XSCHEM := HOME=$(TOOL_HOME) xschem -n -s -q -x --rcfile xschem/$(KIT)/xschemrc
 SYMBOLS := $(wildcard xschem/symbols/$(KIT)/*.sym) xschem/banba.sym
 
-$(BUILD)/banba.spice: xschem/banba.sch $(SYMBOLS) netlist/$(KIT)/pstack.spice
+BLOCK_CELLS := $(foreach cell,pstack nstack cap_array,netlist/$(KIT)/$(cell).spice)
+
+$(BUILD)/banba.spice: xschem/banba.sch $(SYMBOLS) $(BLOCK_CELLS)
 	@mkdir -p $(BUILD) $(TOOL_HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD) -N banba.xschem.spice $<
-	cat $(BUILD)/banba.xschem.spice netlist/$(KIT)/pstack.spice > $@
+	cat $(BUILD)/banba.xschem.spice $(BLOCK_CELLS) > $@
 
 $(BUILD)/benches/%.spice: xschem/benches/%.sch xschem/banba.sym
 	@mkdir -p $(BUILD)/benches $(TOOL_HOME)/.xschem

@@ -53,6 +53,26 @@ dict create \
         }
     } \
     block {
+        lock signoff/banba_sky130.limits.toml
+        corner_models {.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_{fet}.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_{res}.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_{cap}.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/{fet}.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/{fet}/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/{rescap}.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/{rescap}__lin.spice
+}
         corners {
             tt {models nominal temp 27 vdd 3.3}
             ss_cold {models ss temp -40 vdd 2.0}
@@ -61,13 +81,15 @@ dict create \
         nfet nfet_g5v0d10v5
         bipolar pnp_05v5
         resistor res_xhigh_po
-        capacitor {subckt sky130_fd_pr__cap_mim_m3_1 density 2.0}
+        capacitor {subckt sky130_fd_pr__cap_mim_m3_1 density 2.0 side_max 30 pitch 2.0}
         cox 2.94
         segment 20.0
         segments {1 2 3 4}
         mirror_width_min 5.0
+        mirror_width_max 160.0
         pfet_width_min 0.42
         resistor_width_min 0.35
+        resistor_widths {0.35 0.69 1.41 2.85 5.73}
         resistor_dw 0.056
         linear_resistor {subckt sky130_fd_pr__res_high_po width_min 0.35 dw 0.0}
         pair_length 20.0
@@ -75,11 +97,19 @@ dict create \
         load_width_max 20.0
         tail_headroom 0.15
         tail_ratio 0.25
+        tail_ratios {0.25 0.1 0.05 0.025}
+        mpd_share 0.5
+        rs5_drops {0.02 0.05 0.1 0.2}
+        load_segments {1 2 4 6}
+        phase_margin 50
+        densities {mos 2.93 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
+        density_cells {mos mirror bipolar bjt_array}
         headroom_margin 0.15
         drop_min 0.05
         drop_max 0.2
         release 0.75
-        nodeset {g vdd-1.5 x 0.9 y 0.75 a 0.6 b 0.6 at 0.53 bt 0.53 e2 0.54 t 1.6 s5 0.15 tb vdd-0.9 nb 0.75 sn 1.1 sd 0}
+        nodeset {g vdd-1.65 x 0.8 y 1.0 a 0.72 b 0.72 at 0.65 bt 0.65 e2 0.68 t 1.7 s5 0.02 tb vdd-1.0 nb 0.8 sn 1.4 sd 0 su1 vdd-0.8 su2 vdd-0.4 sh 1.4}
+        nodeset_slopes {a -0.0019 b -0.0019 at -0.0017 bt -0.0017 e2 -0.0021 t -0.0038 y -0.0012 x -0.0017 nb -0.0016 tb 0.002 sh -0.0012 sn -0.0004}
         cx_max 12
         attribute_suffix sky130
         bipolar_pitch 7.10
@@ -87,7 +117,7 @@ dict create \
             tail {width 100 length 4}
             tail_bias {width 20 length 4}
             bias_sink {width 4 length 4}
-            mn5 {length 4}
+            mn5 {width 67.3 length 4}
             sense_switch {width 2 length 1}
             pull_down {width 1 length 1}
             pull_up {width 0.42 length 20}

@@ -34,4 +34,6 @@ source [file join [file dirname [info script]] sky130A_sizes.tcl]
 set mirlaw::netlist_devices [dict create \
     pnp sky130_fd_pr__pnp_05v5_W3p40L3p40 \
     pfet sky130_fd_pr__pfet_g5v0d10v5 \
+    nfet sky130_fd_pr__nfet_g5v0d10v5 \
+    capacitor sky130_fd_pr__cap_mim_m3_1 \
 ]

@@ -21,32 +21,44 @@ proc mirlaw::rails_count {voltages supply} {
 }
 
 # Control lines that solve an operating point and leave in `out` the number
-# of voltages outside the rails. The first solve skips the plain Newton
-# start (noopiter, set once by rails_setup), because from the node guesses
-# it can step a resistor body so far that the model's power term overflows
-# and ngspice stops with an error. The second solve turns gmin stepping
-# off, which leaves source stepping.
-# With keep, a solve that needed the second try leaves gmin stepping off,
-# so that an ac or noise analysis after it solves along the same path.
-proc mirlaw::guarded_op {voltages supply {keep 0}} {
+# of voltages outside the rails (and of any extra terms). The retry skips
+# the plain Newton start and steps gmin down to 1e-15. With keep, a solve
+# that needed the retry keeps its settings, so that an ac or noise
+# analysis after it linearises around the same point.
+proc mirlaw::guarded_op {voltages supply {keep 0} {extra ""}} {
     set count [rails_count $voltages $supply]
-    set text "op\nlet out = $count\nif out > 0\noption gminsteps=0\nop\nlet out = $count\n"
+    if {$extra ne ""} {
+        append count " + $extra"
+    }
+    set text "op\nlet out = $count\nif out > 0\noptran 0 1 1 1e-12 1e-11 0\noption gmin=1e-15\nop\nlet out = $count\n"
     if {!$keep} {
-        append text "option gminsteps=1\n"
+        append text "optran 1 1 1 1e-12 1e-11 0\noption gmin=1e-12\n"
     }
     append text "end\n"
     return $text
 }
 
+# VREF far from its design value marks a point of no real state, such as
+# the zero-current state.
+proc mirlaw::vref_band {vref} {
+    return "(v(vref) lt [expr {0.5 * $vref}]) + (v(vref) gt [expr {1.5 * $vref}])"
+}
+
 # A guarded operating point that the bench cannot do without.
-proc mirlaw::required_op {voltages supply {keep 0}} {
-    set text [guarded_op $voltages $supply $keep]
+proc mirlaw::required_op {voltages supply {keep 0} {extra ""}} {
+    set text [guarded_op $voltages $supply $keep $extra]
     append text "if out > 0\necho mirlaw: the operating point stays outside the rails\nquit 1\nend\n"
     return $text
 }
 
+# Every solve starts from the node guesses by plain Newton, then gmin and
+# source stepping. ngspice's last resort, a transient from the start that
+# it reports as the operating point, is cut to 10 ps so that it fails with
+# an error: at its default of 10 us it ended on states that were no
+# operating point but lay inside the rails (VREF 2.86 V at ss_cold_2v0_rlow
+# and 3.34 V, 0.395 V at fs, -40 C and 2.0 V).
 proc mirlaw::rails_setup {} {
-    return "set num_threads=1\noption noopiter\n"
+    return "set num_threads=1\noptran 1 1 1 1e-12 1e-11 0\n"
 }
 
 # The block's nets as bench voltages, the output at the top level.
@@ -57,11 +69,14 @@ proc mirlaw::bench_voltages {instance nets output} {
 }
 
 # A .nodeset line from the kit's guesses; vdd in a guess becomes the
-# bench's supply parameter.
-proc mirlaw::nodeset_line {instance guesses} {
+# bench's supply parameter. Given slopes in V/K, a guess follows the
+# parameter tguess, the temperature in C, from its value at 0 C.
+proc mirlaw::nodeset_line {instance guesses {slopes ""}} {
     set items {}
     dict for {net value} $guesses {
-        if {[string match *vdd* $value]} {
+        if {[dict exists $slopes $net]} {
+            set value "{$value + [dict get $slopes $net] * tguess}"
+        } elseif {[string match *vdd* $value]} {
             set value "{$value}"
         }
         lappend items "v($instance.$net)=$value"
@@ -73,24 +88,34 @@ proc mirlaw::nodeset_line {instance guesses} {
 # Each returns the control lines of one bench. A bench that cannot give a
 # figure says why and quits with status 1, which voids the run.
 
-proc mirlaw::bench_dc {voltages supply vref} {
+proc mirlaw::bench_dc {instance voltages supply vref} {
     set text [rails_setup]
-    append text [required_op $voltages $supply]
+    append text [required_op $voltages $supply 0 [vref_band $vref]]
     append text "let vref = v(vref)\nlet vref_err_pct = (v(vref) / $vref - 1) * 100\nlet idd_ua = -i(vdd) * 1e6\n"
     append text "print vref vref_err_pct idd_ua\n"
+
+    # The headroom of MN5 and of the tail is read as node differences, not
+    # from the devices, so that the figures survive extraction.
+    append text "let mn5_vds_mv = (v($instance.g) - v($instance.s5)) * 1e3\n"
+    append text "let tail_vsd_mv = ($supply - v($instance.t)) * 1e3\n"
+    append text "print mn5_vds_mv tail_vsd_mv\n"
     return $text
 }
 
-# Box method over -40 to 125 C in 5 C steps.
-proc mirlaw::bench_tc {voltages supply} {
+# Box method over -40 to 125 C in 5 C steps. The node guesses follow the
+# temperature through tguess; reset takes its new value and clears the
+# control options, which are set again.
+proc mirlaw::bench_tc {voltages supply vref} {
     set temperatures {}
     for {set temperature -40} {$temperature <= 125} {incr temperature 5} {
         lappend temperatures $temperature
     }
-    set text [rails_setup]
+    set text "set num_threads=1\n"
     append text "let vrefs = vector([llength $temperatures])\nlet index = 0\nlet bad = 0\n"
-    append text "foreach temperature $temperatures\noption temp = \$temperature\n"
-    append text [guarded_op $voltages $supply]
+    append text "foreach temperature $temperatures\nalterparam tguess = \$temperature\nreset\n"
+    append text [rails_setup]
+    append text "option temp = \$temperature\n"
+    append text [guarded_op $voltages $supply 0 [vref_band $vref]]
     append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$temperature C\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
     append text "let index = index + 1\nend\n"
     append text "if bad > 0\nquit 1\nend\n"
@@ -99,12 +124,16 @@ proc mirlaw::bench_tc {voltages supply} {
 }
 
 # One operating point per supply value from 2.0 to 3.6 V in 20 mV steps.
-proc mirlaw::bench_line {voltages} {
+# The supply is the deck's parameter, so that the node guesses that follow
+# it move with each step; reset takes the new value and clears the control
+# options, which are set again.
+proc mirlaw::bench_line {voltages vref} {
     set points 81
-    set text [rails_setup]
+    set text "set num_threads=1\n"
     append text "let vrefs = vector($points)\nlet index = 0\nlet bad = 0\n"
-    append text "while index < $points\nlet supply = 2.0 + 0.02 * index\nalter vdd dc = \$&supply\n"
-    append text [guarded_op $voltages supply]
+    append text "while index < $points\nlet supply = 2.0 + 0.02 * index\nalterparam vdd = \$&supply\nreset\n"
+    append text [rails_setup]
+    append text [guarded_op $voltages supply 0 [vref_band $vref]]
     append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$&supply V\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
     append text "let index = index + 1\nend\n"
     append text "if bad > 0\nquit 1\nend\n"
@@ -115,24 +144,24 @@ proc mirlaw::bench_line {voltages} {
 # A small-signal bench: the analysis around a guarded operating point,
 # whose solver settings it keeps, and one figure that must lie above a
 # floor. A nan fails the comparison too.
-proc mirlaw::small_signal_bench {voltages supply analysis figure floor message} {
+proc mirlaw::small_signal_bench {voltages supply vref analysis figure floor message} {
     set text [rails_setup]
-    append text [required_op $voltages $supply 1]
+    append text [required_op $voltages $supply 1 [vref_band $vref]]
     append text "$analysis\nif $figure > $floor\nprint $figure\nelse\necho mirlaw: $message\nquit 1\nend\n"
     return $text
 }
 
 # VREF against an ac source of 1 V on the supply, at 1 kHz.
-proc mirlaw::bench_psrr {voltages supply} {
-    return [small_signal_bench $voltages $supply "ac lin 1 1e3 1e3\nlet psrr_1k_db = -db(v(vref))" \
+proc mirlaw::bench_psrr {voltages supply vref} {
+    return [small_signal_bench $voltages $supply $vref "ac lin 1 1e3 1e3\nlet psrr_1k_db = -db(v(vref))" \
         psrr_1k_db -1e3 "no supply rejection figure"]
 }
 
 # Output noise at VREF integrated from 0.1 to 10 Hz. The kit can give a
 # device negative thermal noise, so a figure that is not a positive number
 # voids the run.
-proc mirlaw::bench_noise {voltages supply} {
-    return [small_signal_bench $voltages $supply \
+proc mirlaw::bench_noise {voltages supply vref} {
+    return [small_signal_bench $voltages $supply $vref \
         "noise v(vref) vdd dec 20 0.1 10\nsetplot noise2\nlet vn_uvrms = onoise_total * 1e6" \
         vn_uvrms 0 "output noise is not a positive number"]
 }

@@ -5,7 +5,7 @@ namespace eval mirlaw {
     variable commands {characterize size}
 }
 
-foreach part {kits stats fit selftest characterize split size benches loop} {
+foreach part {kits stats fit selftest characterize split design devices core corners headroom size amplifier area report write benches loop} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 

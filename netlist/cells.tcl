@@ -10,11 +10,20 @@ if {[llength $argv] > 1} {
     set folder [lindex $argv 1]
 }
 source [file join $here .. layout $kit_name.tcl]
+if {[llength $argv] > 2} {
+    source [lindex $argv 2]
+}
 set sizes $mirlaw::sizes
 set devices $mirlaw::netlist_devices
 
 proc header {cellname kit_name} {
-    return "* $cellname, typed out by netlist/cells.tcl from layout/$kit_name.tcl\n"
+    return "* $cellname, typed out by netlist/cells.tcl from layout/${kit_name}_sizes.tcl\n"
+}
+
+proc write_cell {folder name text} {
+    set out [open [file join $folder $name.spice] w]
+    puts -nonewline $out $text
+    close $out
 }
 
 # BIPOLAR ARRAY
@@ -76,6 +85,31 @@ for {set j 1} {$j <= $segments} {incr j} {
     set node $next
 }
 append text ".ends\n"
-set out [open [file join $folder pstack.spice] w]
-puts -nonewline $out $text
-close $out
+write_cell $folder pstack $text
+
+# LOAD STACK
+# The first stage's load, series segments of one length
+set nfet [dict get $devices nfet]
+set text [header nstack $kit_name]
+append text ".subckt nstack d g s b w=1\n"
+set node d
+set count [dict get $sizes load_segments]
+for {set j 1} {$j <= $count} {incr j} {
+    set next [expr {$j == $count ? "s" : "m$j"}]
+    append text "X$j $node g $next b $nfet w=\{w\} l=[dict get $sizes load_length]\n"
+    set node $next
+}
+append text ".ends\n"
+write_cell $folder nstack $text
+
+# CAPACITOR ARRAY
+# C_X as equal square units, each its own instance
+set capacitor [dict get $devices capacitor]
+set side [dict get $sizes cap_side]
+set text [header cap_array $kit_name]
+append text ".subckt cap_array p n\n"
+for {set j 1} {$j <= [dict get $sizes cap_units]} {incr j} {
+    append text "XC$j p n $capacitor w=$side l=$side\n"
+}
+append text ".ends\n"
+write_cell $folder cap_array $text

@@ -3,7 +3,7 @@
 dict create \
     sky130A {
         vref 0.6
-        branch_current 1u
+        branch_current 0.8u
         ratio 8
         sigma_pct 0.7
         area_limit 50000

@@ -11,12 +11,14 @@ file delete -force $scratch
 file mkdir $scratch
 
 # A stand-in with VREF, a 1 MOhm load on the supply and every net that the
-# benches hold within the rails. The net x has a value of its own.
-proc stand_in {vref x} {
+# benches hold within the rails, at 1.0 V unless levels gives the net a
+# voltage of its own. The net x has an expression of its own.
+proc stand_in {vref x {levels {}}} {
     set text ".subckt banba VDD VSS VREF\nbref VREF VSS v = $vref\nrload VDD VSS 1e6\n"
     foreach net $mirlaw::block_nets {
         if {$net ne "x"} {
-            append text "v$net $net VSS 1.0\n"
+            set level [expr {[dict exists $levels $net] ? [dict get $levels $net] : 1.0}]
+            append text "v$net $net VSS $level\n"
         }
     }
     append text "bx x VSS v = $x\n.ends\n"
@@ -47,9 +49,9 @@ proc bench_text {name} {
     return [join [lrange $lines 1 end] \n]
 }
 
-proc run_bench {name vref x {vdd 3.3}} {
+proc run_bench {name vref x {vdd 3.3} {levels {}}} {
     global scratch
-    set deck "* $name bench against a stand-in\n.param vdd=$vdd\n.temp 27\n[stand_in $vref $x][bench_text $name]"
+    set deck "* $name bench against a stand-in\n.param vdd=$vdd\n.temp 27\n[stand_in $vref $x $levels][bench_text $name]"
     set path [file join $scratch $name.sp]
     write_deck $path $deck
     set status [catch {exec ngspice -b $path 2>@1} output]
@@ -90,6 +92,27 @@ test bench-dc-figures {dc prints VREF, its error against 0.6 V and the supply cu
     list [format %.4f [dict get $figures vref]] [format %.3f [dict get $figures vref_err_pct]] \
         [format %.3f [dict get $figures idd_ua]]
 } -result {0.6030 0.500 3.300}
+
+# With G at 1.7 V, S5 at 0.25 V and T at 2.9 V under a 3.3 V supply, MN5's
+# VDS is 1450 mV and the tail's VSD 400 mV. The four voltages differ from
+# each other and from the other nets, so a swapped sign or node shows.
+test bench-dc-headroom {dc prints MN5's drain-source and the tail's source-drain voltage} -body {
+    set figures [run_bench dc 0.6 1.0 3.3 {g 1.7 s5 0.25 t 2.9}]
+    list [format %.3f [dict get $figures mn5_vds_mv]] [format %.3f [dict get $figures tail_vsd_mv]]
+} -result {1450.000 400.000}
+
+# The block at tt: both figures against the node voltages of the same
+# operating point, subtracted here.
+test bench-dc-headroom-block {dc headroom at tt against the operating point's node voltages} -body {
+    set text [string map [list "print mn5_vds_mv tail_vsd_mv" \
+        "print mn5_vds_mv tail_vsd_mv\nlet node_g = v(xdut.g)\nlet node_s5 = v(xdut.s5)\nlet node_t = v(xdut.t)\nlet node_vdd = v(vdd)\nprint node_g node_s5 node_t node_vdd"] \
+        [bench_text dc]]
+    set figures [run_block dc 3.3 $text]
+    set mn5 [expr {([dict get $figures node_g] - [dict get $figures node_s5]) * 1e3}]
+    set tail [expr {([dict get $figures node_vdd] - [dict get $figures node_t]) * 1e3}]
+    list [expr {abs([dict get $figures mn5_vds_mv] - $mn5) < 0.1}] \
+        [expr {abs([dict get $figures tail_vsd_mv] - $tail) < 0.1}]
+} -result {1 1}
 
 # RAILS
 # Each net is held between -0.1 V and VDD + 0.1 V on its own: x at 0.05 V
@@ -151,7 +174,7 @@ test bench-line-block {line at tt against two dc operating points at 2.0 and 3.6
     set hand [expr {abs($high - $low) / 1.6 * 1e3}]
     set line [dict get [run_block line 3.3] reg_mv_per_v]
     list [expr {abs($line / $hand - 1) < 0.01}] [format %.3f $hand]
-} -result {1 0.501}
+} -result {1 0.203}
 
 # MN5 keeps its drain 50 mV above saturation at ss, -40 C and 2.0 V, here
 # with the kit's nominal resistors.

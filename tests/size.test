@@ -203,24 +203,148 @@ test attributes-missing-instance {an instance the schematic lacks is an error} -
     catch {mirlaw::set_attributes $path {XNONE {W_sky130 1}}}
 } -result 1
 
-test resistor-size-value {a sized resistor has the asked value by the width rule} -body {
-    set resistor [mirlaw::resistor_size 552.9e3 2000.0 820 0.35 0.056]
+test resistor-size-value {a sized resistor has the asked value at a kit width} -body {
+    set widths {0.35 0.69 1.41 2.85 5.73}
+    set resistor [mirlaw::resistor_size 552.9e3 2000.0 820 $widths 0.056]
     set value [expr {2000.0 * [dict get $resistor length] / ([dict get $resistor width] - 0.056)}]
-    expr {abs($value / 552.9e3 - 1) < 1e-3}
+    list [expr {abs($value / 552.9e3 - 1) < 1e-3}] [expr {[dict get $resistor width] in $widths}]
+} -result {1 1}
+
+# Ideal width sqrt(820 x 2000 / 552.9e3) + 0.056 = 1.78 um lies nearer 1.41
+# than 2.85 on a log scale; 3000 um2 asks for 3.35 um, nearer 2.85.
+test resistor-size-nearest {the kit width nearest the ideal one on a log scale} -body {
+    set widths {0.35 0.69 1.41 2.85 5.73}
+    list [dict get [mirlaw::resistor_size 552.9e3 2000.0 820 $widths 0.056] width] \
+        [dict get [mirlaw::resistor_size 552.9e3 2000.0 3000 $widths 0.056] width]
+} -result {1.41 2.85}
+
+test resistor-size-short {a body under 10 um takes a wider width} -body {
+    dict get [mirlaw::resistor_size 4e3 2000.0 10 {0.35 5.73} 0.056] width
+} -result 5.73
+
+test resistor-size-none {no kit width that gives 10 um of body is an error} -body {
+    catch {mirlaw::resistor_size 1e3 2000.0 100 {0.35 0.69} 0.056}
 } -result 1
 
-# HEADROOM AT SS_COLD
-# Mirror VSG + both degeneration drops (with 20 % more current) + 0.15 V
-# must stay at or below 2.0 V.
+# C_X OF UNITS
+# 23.5 pF at 2 fF/um2 is 11,750 um2, so 14 units of at most 900 um2, each
+# 28.97 um on a side.
+test capacitor-units {C_X is split into units of at most 30 x 30 um} -body {
+    set kit [mirlaw::kit sky130A]
+    set design [mirlaw::capacitor_units $kit {} 23.5e-12]
+    set cx [dict get $design cx]
+    list [dict get $cx units] [dict get $cx side] [format %.2f [expr {[dict get $cx capacitance] * 1e12}]]
+} -result {14 28.97 23.50}
 
-test headroom-limit {a form just inside 2.0 V passes and one just past fails} -body {
-    set inside [mirlaw::headroom 1.60 0.10 0.10 0.15]
-    set past [mirlaw::headroom 1.60 0.10 0.11 0.15]
-    list [format %.3f $inside] [expr {$inside <= 2.0}] [format %.3f $past] [expr {$past <= 2.0}]
-} -result {1.990 1 2.002 0}
+test capacitor-units-exact {a capacitance of exactly one full unit stays one unit} -body {
+    set design [mirlaw::capacitor_units [mirlaw::kit sky130A] {} 1.8e-12]
+    list [dict get $design cx units] [dict get $design cx side]
+} -result {1 30.00}
 
-test headroom-both-drops {the mirror's own drop counts as MN5's does, in either order} -body {
-    expr {[mirlaw::headroom 1.5 0.2 0.1 0.15] == [mirlaw::headroom 1.5 0.1 0.2 0.15]}
+# HEADROOM RULES
+# A point whose every margin is 100 mV or more; each case moves one value
+# to put its rule 1 mV past its bound, or 1 mV inside it.
+set point {
+    vdd 2.0 g 0.45 s5 0.02 vdsat_mn5 0.08 at 0.70 vsg_pair 0.95 vdsat_tail 0.10 x 0.90 y 0.85
+    vds_mp1 0.60 vdsat_mp1 0.40 vds_mp2 0.60 vdsat_mp2 0.40 vds_mp3 0.60 vdsat_mp3 0.40
+    vds_mpd 0.60 vdsat_mpd 0.40 vds_mpl 0.60 vdsat_mpl 0.40 vds_mnb 0.60 vdsat_mnb 0.20
+    vds_mnb2 0.60 vdsat_mnb2 0.20 vds_mtb 0.60 vdsat_mtb 0.20 vds_mn3 0.60 vdsat_mn3 0.30
+    vdsat_pair 0.10 trip 1.0 vdsat_msc 0.50 vdsat_msh 0.50
+}
+
+proc rule_margin {rule changes} {
+    set values [dict merge $::point $changes]
+    format %.1f [expr {[dict get [mirlaw::headroom_margins $values] $rule] * 1e3}]
+}
+
+test headroom-base {every rule holds at the base point} -body {
+    mirlaw::broken_rules [mirlaw::headroom_margins $point]
+} -result {}
+
+# VSG 1.55 + VDSAT 0.08 + drop 0.02 + 0.15 = 1.80; G at 0.249 is 1 mV past
+test headroom-mirror-stack {the mirror stack just past and just inside its bound} -body {
+    list [rule_margin mirror_stack {g 0.249}] [rule_margin mirror_stack {g 0.251}]
+} -result {-1.0 1.0}
+
+# k VBE 0.70 + VSG 0.95 + VSD(sat) + 0.05 against 2.0 V
+test headroom-input-stack {the input stack just past and just inside its bound} -body {
+    list [rule_margin input_stack {vdsat_tail 0.301}] [rule_margin input_stack {vdsat_tail 0.299}]
+} -result {-1.0 1.0}
+
+test headroom-saturation-stack {a stack's drain-side segment just past and inside 50 mV} -body {
+    list [rule_margin saturation {vds_mp2 0.449}] [rule_margin saturation {vds_mp2 0.451}]
+} -result {-1.0 1.0}
+
+# M2's VSD is the tail node (0.70 + 0.95) less X
+test headroom-saturation-pair {the pair's drain just past and inside its bound} -body {
+    list [rule_margin saturation {x 1.499}] [rule_margin saturation {x 1.501}]
+} -result {1.0 -1.0}
+
+test headroom-saturation-mn4 {MN4's drain-side segment follows X above Y} -body {
+    list [rule_margin saturation_mn4 {x 0.599}] [rule_margin saturation_mn4 {x 0.601}]
+} -result {-1.0 1.0}
+
+test headroom-startup {a start-up copy at the trip point just past and inside} -body {
+    list [rule_margin startup_copies {vdsat_msh 0.951}] [rule_margin startup_copies {vdsat_msh 0.949}]
+} -result {-1.0 1.0}
+
+test headroom-mn5-vds {MN5's VDS just past and inside 150 mV} -body {
+    list [rule_margin mn5_vds {g 0.169 vdsat_mn5 0.0}] [rule_margin mn5_vds {g 0.171 vdsat_mn5 0.0}]
+} -result {-1.0 1.0}
+
+test headroom-tail-vsd {the tail's VSD just past and inside 150 mV} -body {
+    list [rule_margin tail_vsd {at 0.901 vdsat_tail 0.0}] [rule_margin tail_vsd {at 0.899 vdsat_tail 0.0}]
+} -result {-1.0 1.0}
+
+test headroom-worst-both-orders {the least margin is found in either order} -body {
+    list [mirlaw::worst {a 0.2 b 0.1}] [mirlaw::worst {b 0.1 a 0.2}]
+} -result {{b 0.1} {b 0.1}}
+
+test headroom-missing-value {a point without MN5's VDSAT fails} -body {
+    list [catch {mirlaw::headroom_margins [dict remove $point vdsat_mn5]} message] $message
+} -result {1 {the point deck gave no vdsat_mn5}}
+
+test headroom-garbled-value {a point with an unreadable value fails} -body {
+    catch {mirlaw::headroom_margins [dict merge $point {g nan}]}
+} -result 1
+
+test headroom-garbled-deck {point deck output with an unreadable number fails} -body {
+    catch {mirlaw::point_values {{mirlaw value g 0.4x}} tt}
+} -result 1
+
+test headroom-empty-deck {point deck output without values fails} -body {
+    catch {mirlaw::point_values {{Error: no such vector}} tt}
+} -result 1
+
+# CORNERS OF THE LOCK
+
+test lock-corners {the lock's nine corners are read in order} -body {
+    set corners [mirlaw::lock_corners [file join $::root signoff banba_sky130.limits.toml]]
+    list [llength $corners] [dict get [lindex $corners 0] name] [dict get [lindex $corners 6] name] \
+        [dict get [lindex $corners 6] res]
+} -result {9 tt sf_hot_2v0_rlow low}
+
+test lock-points {every corner at its own temperature and both ends, at 2.0 V, without repeats} -body {
+    set corners [mirlaw::lock_corners [file join $::root signoff banba_sky130.limits.toml]]
+    set points [mirlaw::headroom_points $corners {-40 125} 2.0]
+    list [llength $points] [lsort -unique [lmap point $points {dict get $point vdd}]] \
+        [lsearch -inline [lmap point $points {dict get $point name}] sf_hot*atm40]
+} -result {15 2.0 sf_hot_2v0_rlow_atm40}
+
+test lock-garbled {a corner line that is not key = value fails} -body {
+    set path [file join $scratch garbled.limits.toml]
+    set handle [open $path w]
+    puts $handle "\[\[corner\]\]\nname = \"tt\"\nprocess tt\nvdd = 3.3\ntemp = 27"
+    close $handle
+    catch {mirlaw::lock_corners $path}
+} -result 1
+
+test lock-missing {a missing limits file fails} -body {
+    catch {mirlaw::lock_corners [file join $scratch none.toml]}
+} -result 1
+
+test lock-passives {a corner's passives must be low or high} -body {
+    catch {mirlaw::corner_models [mirlaw::kit sky130A] {name x process tt temp 27 vdd 2 res mid}}
 } -result 1
 
 # HAND EQUATIONS
@@ -248,3 +372,94 @@ test hand-shunt-capacitor {C_X against a hand value} -body {
 test hand-rss {the predicted sigma is the root sum of squares} -body {
     format %.3f [mirlaw::rss {0.3 0.4 1.2}]
 } -result 1.300
+
+# WRITING
+# size runs in full and writes into a folder of its own; the committed
+# files must equal what it writes.
+
+test size-regenerates {the committed sizes, schematic and cell netlists equal what size writes} -body {
+    set out [file join $scratch out]
+    file delete -force $out
+    set ::sized [mirlaw::size -kit sky130A -spec [file join $::root spec banba.tcl] -out $out]
+    set differ {}
+    foreach file {layout/sky130A_sizes.tcl xschem/banba.sch netlist/sky130A/bjt_array.spice netlist/sky130A/mirror.spice
+            netlist/sky130A/pstack.spice netlist/sky130A/nstack.spice netlist/sky130A/cap_array.spice} {
+        if {![file exists [file join $out $file]]
+                || [mirlaw::read_file [file join $out $file]] ne [mirlaw::read_file [file join $::root $file]]} {
+            lappend differ $file
+        }
+    }
+    set differ
+} -result {}
+
+# The dc bench on the committed schematic at every corner, as a second
+# simulation of the headroom that size computes from its point decks.
+proc dc_figures {} {
+    set status [catch {exec signoff sim [file join $::root signoff banba_sky130.toml] dc --schematic --samples 0 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^dc (\S+): (.*)$} $line -> corner values]} {
+            foreach item [split $values ,] {
+                if {[regexp {(\w+)=(\S+)} [string trim $item] -> key value]} {
+                    dict set figures $corner $key $value
+                }
+            }
+        }
+    }
+    return $figures
+}
+
+test headroom-rows-schematic {MN5's VDS and the tail's VSD are 150 mV or more at every corner} -body {
+    set figures [dc_figures]
+    set short {}
+    foreach corner [lmap corner [mirlaw::lock_corners [file join $::root signoff banba_sky130.limits.toml]] {dict get $corner name}] {
+        foreach key {mn5_vds_mv tail_vsd_mv} {
+            if {![dict exists $figures $corner $key] || [dict get $figures $corner $key] < 150} {
+                lappend short $corner.$key
+            }
+        }
+    }
+    set short
+} -result {}
+
+# At ss_cold the point deck's G less RS5's drop (ideal amplifier) against
+# the block's dc bench, within 10 %; MN5's VDS is about 0.31 V there.
+test headroom-against-block {size's MN5 VDS at ss_cold against the block's dc bench} -body {
+    set kit [mirlaw::kit sky130A]
+    set corner [lsearch -inline -index 1 [mirlaw::lock_corners [file join $::root signoff banba_sky130.limits.toml]] ss_cold]
+    set check [mirlaw::headroom_check $kit $::sized [list $corner] [file join $scratch point]]
+    set values [dict get $check ss_cold values]
+    set predicted [expr {([dict get $values g] - [dict get $values s5]) * 1e3}]
+    set measured [dict get [dc_figures] ss_cold mn5_vds_mv]
+    expr {abs($predicted / $measured - 1) < 0.1 ? "agree" : "[format %.1f $predicted] against $measured mV"}
+} -result agree
+
+# AREA ESTIMATE
+# One device of each part and a hand sum: gate areas at 2.93, bipolar
+# (5 x 7.10)^2, resistors at 1.5, C_X over the resistors, 15 % routing.
+test area-hand {the area estimate against a hand sum} -body {
+    set kit [mirlaw::kit sky130A]
+    set design [dict create mirror {segments 1 width 10.0} mpd_width 1.0 mpl_width 1.0 msc_width 1.0 msh_width 1.0 \
+        pair {width 10.0 length 20.0} load {width 5.0 length 20.0 segments 2} \
+        mn5 {width 10.0 length 4.0} tail {width 10.0 length 4.0} tail_bias {width 10.0 length 4.0} bias_sink {width 4.0 length 4.0} \
+        units 1 resistors {r0 {area 1000.0}} rs5 {area 0.0} rsu {area 0.0} cx {units 1 side 28.0}]
+    set area [mirlaw::area_estimate $kit $design]
+    set startup [expr {3 * 0.42 * 20 + 2 * 1 + 1 * 1 + 2 * 1 + 2 * 1}]
+    set gate [expr {600 + 80 + 400 + 400 + (40 + 40 + 40 + 16 + 16) + $startup}]
+    set hand [expr {(2.93 * $gate + (5 * 7.10) ** 2 + 1500.0) * 1.15}]
+    list [format %.1f [dict get $area total]] [format %.1f $hand] [dict get $area capacitor_over]
+} -result {8781.8 8781.8 1}
+
+test size-fails-unwritten {a budget that cannot be met fails and writes nothing} -body {
+    set path [file join $scratch tight.tcl]
+    set handle [open [file join $::root spec banba.tcl]]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts $handle [regsub {sigma_pct 0\.7} $text {sigma_pct 0.05}]
+    close $handle
+    set out [file join $scratch unwritten]
+    file delete -force $out
+    set status [catch {exec tclsh [file join $::root bin mirlaw] size -kit sky130A -spec $path -out $out 2>@1} output]
+    list $status [file exists $out]
+} -result {1 0}

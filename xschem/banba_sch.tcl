@@ -24,11 +24,11 @@ set instances {
     XMT pmos4 {T TB VDD VDD}
     XM1 pmos4 {Y AT T T}
     XM2 pmos4 {X BT T T}
-    XMN3 nmos4 {Y Y VSS VSS}
-    XMN4 nmos4 {X Y VSS VSS}
+    XMN3 nstack {Y Y VSS VSS}
+    XMN4 nstack {X Y VSS VSS}
     XMN5 nmos4 {G X S5 VSS}
     XRS5 resd {S5 VSS VSS}
-    XCX cap2 {X VSS}
+    XCX cap_array {X VSS}
     XMSC pstack {SN G VDD VDD}
     XRSU res3 {SN VSS VSS}
     XMSU1 pmos4 {SD VSS SU1 VDD}
@@ -66,7 +66,7 @@ foreach {name symbol nets} $instances {
     set attributes "name=$name"
     if {$symbol in {pmos4 nmos4 res3 resd cap2}} {
         append attributes " W_sky130=1 L_sky130=1 W_sg13g2=1u L_sg13g2=1u"
-    } elseif {$symbol eq "pstack"} {
+    } elseif {$symbol in {pstack nstack}} {
         append attributes " W_sky130=1 W_sg13g2=1u"
     }
     append text "C {$symbol.sym} $x $y 0 0 {$attributes}\n"

@@ -11,6 +11,8 @@ set shapes {
     pmos4 {{d right -20} {g left 0} {s right 20} {b right 0}}
     nmos4 {{d right -20} {g left 0} {s right 20} {b right 0}}
     pstack {{d right -20} {g left 0} {s right 20} {b right 0}}
+    nstack {{d right -20} {g left 0} {s right 20} {b right 0}}
+    cap_array {{p right -20} {n right 20}}
     res3 {{p right -20} {n right 20} {b left 0}}
     resd {{p right -20} {n right 20} {b left 0}}
     cap2 {{p right -20} {n right 20}}
@@ -21,6 +23,8 @@ set templates {
     pmos4 {name=X1 W_sky130=1 L_sky130=1 W_sg13g2=1u L_sg13g2=1u}
     nmos4 {name=X1 W_sky130=1 L_sky130=1 W_sg13g2=1u L_sg13g2=1u}
     pstack {name=X1 W_sky130=1 W_sg13g2=1u}
+    nstack {name=X1 W_sky130=1 W_sg13g2=1u}
+    cap_array {name=X1}
     res3 {name=X1 W_sky130=1 L_sky130=1 W_sg13g2=1u L_sg13g2=1u}
     resd {name=X1 W_sky130=1 L_sky130=1 W_sg13g2=1u L_sg13g2=1u}
     cap2 {name=X1 W_sky130=1 L_sky130=1 W_sg13g2=1u L_sg13g2=1u}
@@ -32,6 +36,8 @@ set formats {
         pmos4 {@name @pinlist sky130_fd_pr__pfet_g5v0d10v5 w=@W_sky130 l=@L_sky130}
         nmos4 {@name @pinlist sky130_fd_pr__nfet_g5v0d10v5 w=@W_sky130 l=@L_sky130}
         pstack {@name @pinlist pstack w=@W_sky130}
+        nstack {@name @pinlist nstack w=@W_sky130}
+        cap_array {@name @pinlist cap_array}
         res3 {@name @pinlist sky130_fd_pr__res_xhigh_po w=@W_sky130 l=@L_sky130}
         resd {@name @pinlist sky130_fd_pr__res_high_po w=@W_sky130 l=@L_sky130}
         cap2 {@name @pinlist sky130_fd_pr__cap_mim_m3_1 w=@W_sky130 l=@L_sky130}
@@ -42,6 +48,8 @@ set formats {
         pmos4 {@name @pinlist sg13_hv_pmos w=@W_sg13g2 l=@L_sg13g2}
         nmos4 {@name @pinlist sg13_hv_nmos w=@W_sg13g2 l=@L_sg13g2}
         pstack {@name @pinlist pstack w=@W_sg13g2}
+        nstack {@name @pinlist nstack w=@W_sg13g2}
+        cap_array {@name @pinlist cap_array}
         res3 {@name @pinlist rppd w=@W_sg13g2 l=@L_sg13g2}
         resd {@name @pinlist rppd w=@W_sg13g2 l=@L_sg13g2}
         cap2 {@name @pinlist cap_cmim w=@W_sg13g2 l=@L_sg13g2}

@@ -1,4 +1,4 @@
-* bjt_array, typed out by netlist/cells.tcl from layout/sky130A.tcl
+* bjt_array, typed out by netlist/cells.tcl from layout/sky130A_sizes.tcl
 .subckt bjt_array E1 E2 VSS
 XQ1_1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_1 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,4 +1,4 @@
-* pstack, typed out by netlist/cells.tcl from layout/sky130A.tcl
+* pstack, typed out by netlist/cells.tcl from layout/sky130A_sizes.tcl
 .subckt pstack d g s b w=1
 X1 d g m1 b sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20.0
 X2 m1 g m2 b sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20.0

@@ -22,8 +22,15 @@ proc quoted {text} {
     return [string map [list \\ \\\\\\\\ \{ \\\\\\\{ \} \\\\\\\} \" \\\\\\\"] $text]
 }
 
-proc schematic {name source control} {
+# The solver's tolerance is tightened in every bench: the line figure is
+# a few tenths of a mV over the sweep, and at the default reltol the first
+# solve at fs, -40 C and 3.6 V stepped a resistor body into an overflow.
+proc schematic {name source control {guesses ""}} {
     global out nodeset
+    set options ".option reltol=1e-5\n"
+    if {$guesses eq ""} {
+        set guesses $nodeset
+    }
     set text "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     append text "T {$name bench, typed out by xschem/benches/benches.tcl} 0 -120 0 0 0.3 0.3 {}\n"
     append text "C {vsource.sym} 0 0 0 0 {name=Vdd value=\"[quoted $source]\"}\n"
@@ -33,15 +40,16 @@ proc schematic {name source control} {
     append text "C {lab_pin.sym} 160 -20 0 0 {name=l3 lab=vdd}\n"
     append text "C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}\n"
     append text "C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}\n"
-    set code "\n$nodeset\n.control\n$control.endc\n"
+    set code "\n$guesses\n$options.control\n$control.endc\n"
     append text "C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value=\"[quoted $code]\"}\n"
     set handle [open [file join $out $name.sch] w]
     puts -nonewline $handle $text
     close $handle
 }
 
-schematic dc "{vdd}" [mirlaw::bench_dc $voltages $supply $vref]
-schematic tc "{vdd}" [mirlaw::bench_tc $voltages $supply]
-schematic line "{vdd}" [mirlaw::bench_line $voltages]
-schematic psrr "{vdd} ac 1" [mirlaw::bench_psrr $voltages $supply]
-schematic noise "{vdd} ac 1" [mirlaw::bench_noise $voltages $supply]
+schematic dc "{vdd}" [mirlaw::bench_dc xdut $voltages $supply $vref]
+schematic tc "{vdd}" [mirlaw::bench_tc $voltages $supply $vref] \
+    ".param tguess=0\n[mirlaw::nodeset_line xdut [dict get $kit block nodeset] [dict get $kit block nodeset_slopes]]"
+schematic line "{vdd}" [mirlaw::bench_line $voltages $vref]
+schematic psrr "{vdd} ac 1" [mirlaw::bench_psrr $voltages $supply $vref]
+schematic noise "{vdd} ac 1" [mirlaw::bench_noise $voltages $supply $vref]

@@ -1,0 +1,93 @@
+# SPECIFICATION AND TABLES
+
+proc mirlaw::read_spec {path kit_name} {
+    if {![file exists $path]} {
+        error "spec $path not found"
+    }
+    if {[catch {source $path} spec] || [catch {dict size $spec}]} {
+        error "spec $path is garbled"
+    }
+    if {![dict exists $spec $kit_name]} {
+        error "spec $path has no entry for $kit_name"
+    }
+    set entry [dict get $spec $kit_name]
+    foreach key {vref branch_current ratio sigma_pct area_limit supply} {
+        if {![dict exists $entry $key]} {
+            error "spec $path lacks $key for $kit_name"
+        }
+    }
+    foreach key {vref sigma_pct area_limit ratio} {
+        if {![string is double -strict [dict get $entry $key]]} {
+            error "spec $path: $key of $kit_name is not a number"
+        }
+    }
+    if {[dict get $entry vref] >= 1.0} {
+        error "spec $path: the reference must stay below 1 V"
+    }
+    dict set entry branch_current [spice_number [dict get $entry branch_current]]
+    return $entry
+}
+
+proc mirlaw::load_table {kit_name device} {
+    variable root
+    return [read_table [file join $root tables $kit_name $device.tcl]]
+}
+
+# A fitted coefficient (figure didi or dv) at a current, interpolated on a
+# log scale of current between the table's currents.
+proc mirlaw::coefficient {table figure current} {
+    set points {}
+    dict for {key entry} [dict get $table currents] {
+        lappend points [list $key [dict get $entry $figure A]]
+    }
+    set points [lsort -real -index 0 $points]
+    if {$current <= [lindex $points 0 0]} {
+        return [lindex $points 0 1]
+    }
+    if {$current >= [lindex $points end 0]} {
+        return [lindex $points end 1]
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$current >= $x0 && $current <= $x1} {
+            set t [expr {log($current / $x0) / log($x1 / $x0)}]
+            return [expr {$y0 + $t * ($y1 - $y0)}]
+        }
+    }
+}
+
+
+# HAND EQUATIONS
+
+# RA/R0 for a zero temperature coefficient: the CTAT slope of VBE (V/K, the
+# secant over the range) against the PTAT slope (k/q) ln(ratio).
+proc mirlaw::zero_tc_ratio {slope ratio} {
+    if {$slope >= 0 || $ratio <= 1} {
+        error "a zero-TC ratio needs a falling VBE and an emitter ratio above 1"
+    }
+    return [expr {-$slope / (1.380649e-23 / 1.602176634e-19 * log($ratio))}]
+}
+
+# A pole in Hz of a transconductance against a capacitance.
+proc mirlaw::pole {gm capacitance} {
+    return [expr {$gm / (2 * 3.141592653589793 * $capacitance)}]
+}
+
+# The shunt capacitor at the first-stage output that puts the loop's unity
+# gain at half the G pole: the loop gain there is gm1 / (2 pi f C_X) times
+# the second stage's gain to G and the core's gain from G back to the taps.
+proc mirlaw::shunt_capacitor {gm1 stage_gain core_gain pole_g} {
+    return [expr {$gm1 * $stage_gain * $core_gain / (2 * 3.141592653589793 * 0.5 * $pole_g)}]
+}
+
+proc mirlaw::nearest {table value} {
+    set best ""
+    foreach key [dict keys $table] {
+        if {$best eq "" || abs(log($key / $value)) < abs(log($best / $value))} {
+            set best $key
+        }
+    }
+    return $best
+}
+

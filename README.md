@@ -2,7 +2,7 @@
 
 mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. A third command, `mirlaw check`, will hold the prediction against Monte Carlo and is not built yet. On SKY130 the block's schematic is sized and held to its first rows on the schematic, and its two matched cells are laid out and signed off.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. A third command, `mirlaw check`, will hold the prediction against Monte Carlo and is not built yet. On SKY130 the block's schematic is sized and held to the rows of the specification at every corner of the lock, and its two matched cells are laid out and signed off.
 
 ## Characterize
 
@@ -33,7 +33,29 @@ The tests alone:
 
     bin/mirlaw size -kit sky130A -spec spec/banba.tcl
 
-`spec/banba.tcl` holds the targets per kit (VREF, branch current, the 1:8 ratio, the target sigma of VREF, the area limit). `size` runs a device bench (VBE(T) of one unit at its own PTAT current, gm/ID and gate voltages of the candidate devices at tt and at ss, -40 C) and a core deck with kit devices and an ideal amplifier, one instance per perturbed source. From them it takes the zero-TC ratio RA/R0 from the VBE secant over -40 to 125 C, the tap ratio k from the input range at ss_cold, and every sensitivity. It then spends area by the law of area on the mirror (compared as series stacks of one to four 20 um segments), the pair, the load and the six resistors, sizes MPD, MN5 and C_X, and checks the headroom at ss_cold (mirror VSG, both degeneration drops with 20 % more current, and 0.15 V within 2.0 V). It fails before writing anything when the area estimate passes 50,000 um2, when the predicted sigma misses the target by more than 2 %, or when no mirror form has headroom. Otherwise it writes the sizes into `xschem/banba.sch` and `layout/<kit>_sizes.tcl`, types out the per-kit cell netlists, runs the whole block once at tt and scales R3 so that VREF sits on its target.
+`spec/banba.tcl` holds the targets per kit (VREF, branch current, the 1:8 ratio, the target sigma of VREF, the area limit, the supply and temperature ranges). `size` works in these steps, each in its own file of `lib/`.
+
+| Step | File | What it gives |
+|---|---|---|
+| hand design | `size.tcl`, `devices.tcl` | VBE(T) of one unit at its own PTAT current, so the zero-TC ratio RA/R0 from the secant over -40 to 125 C, the resistor values, the sheet resistances, and the tap ratio k from the pair's VSG at ss_cold |
+| core deck | `core.tcl` | every sensitivity, from the core with kit devices and an ideal amplifier: 1 % steps of widths, lengths and IS, 1 mV of amplifier offset, and 1 mV in series with the gate of each mirror segment |
+| law-of-area split | `size.tcl`, `split.tcl` | area per part for the target sigma, the mirror term summed over its segments' own weights, the load referred through its own gm/ID, for each mirror form (one to four 20 um segments) and load form (one to six segments) |
+| headroom | `headroom.tcl`, `corners.tcl` | the chosen devices at their currents at 15 points (every corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V), held to the rules below |
+| second stage and loop | `amplifier.tcl` | MN5's degeneration, the tail current and C_X, each choice run through the `loop` bench at every corner; R0 set for the least box TC and R3 for VREF at tt, both on the block |
+| area estimate | `area.tcl` | one line per part at the densities of landed cells |
+| writing | `write.tcl` | sizes, schematic attributes and cell netlists, only after every step has passed |
+
+The headroom rules hold at every point. A rule just past its bound stops `size`.
+
+| Rule | Bound |
+|---|---|
+| mirror VSG + MN5's VDSAT + RS5 drop + 0.15 V | at most 2.0 V |
+| k VBE + pair VSG + tail VSD(sat) + 0.05 V | at most 2.0 V |
+| VDS - VDSAT of every device of the core, amplifier and bias (a stack at its drain-side segment) | at least 50 mV |
+| VDS - VDSAT of the start-up's sense and hysteresis copies at the trip point | at least 50 mV |
+| MN5's VDS and the tail's VSD | at least 150 mV |
+
+`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes nothing. The committed files are held equal to a fresh run by the test `size-regenerates`.
 
 The block has one topology for both kits (`xschem/banba.sch`, typed out by `xschem/banba_sch.tcl`). Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and the symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`) read only their own kit's pair. The kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
@@ -43,7 +65,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `dc` | operating point | `vref`, `vref_err_pct` against 0.6 V, `idd_ua` |
+| `dc` | operating point | `vref`, `vref_err_pct` against 0.6 V, `idd_ua`, `mn5_vds_mv` (V(G) - V(S5)), `tail_vsd_mv` (VDD - V(T)) |
 | `tc` | one operating point per temperature, -40 to 125 C in 5 C steps | `tc_ppm` by the box method, (max - min) / (mean x 165 K) |
 | `line` | one operating point per supply value, 2.0 to 3.6 V in 20 mV steps | `reg_mv_per_v`, (max - min) / 1.6 V |
 | `loop` | two ac runs through a probe in net G | `pm_deg`, `gain_db` (at 0.01 Hz), `ugf_hz` |
@@ -52,7 +74,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 
 The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
 
-Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again by source stepping, and a point that stays outside gives no figure and ends the run with status 1. The first solve goes straight to gmin stepping (ngspice's `noopiter`), because a plain Newton start from the node guesses can step a resistor body far enough for ngspice to stop with an error, and was seen to converge loosely at the hot end of the tc sweep. The runs behind this are in `doc/design_review.rst` (finding 20).
+Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V, and VREF within half and one and a half times its design value. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again with gmin stepping down to 1e-15, and a point that stays outside gives no figure and ends the run with status 1. ngspice's last resort, a transient that it reports as the operating point, is cut to 10 ps so that it fails with an error, because at its default of 10 us it ended on states that were no operating point but lay inside the rails. The node guesses of `tc` follow the temperature and those of `line` follow the supply, and every bench runs at a reltol of 1e-5. The runs behind this are in `doc/design_review.rst` (finding 20).
 
 The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
 
@@ -73,7 +95,7 @@ and its last line decides. Only `SIGNOFF PASS` is signed off. While items remain
 | `bjt_array` | E1 E2 VSS | 3x3 common-centroid block of `sky130_fd_pr__pnp_05v5_W3p40L3p40`, Q1 in the centre and Q2 in the eight cells around it, a ring of 16 dummies with every terminal on VSS, inside a closed p-tap guard ring |
 | `mirror` | G A B VREF VDD | MP1, MP2 and MP3 (`sky130_fd_pr__pfet_g5v0d10v5`) interdigitated in one row as A B VREF VREF B A pairs of fingers, with a dummy at each end whose four terminals are on VDD, in one n-well inside its own tap ring |
 
-Until `mirlaw size` sets them, the sizes are the provisional ones in `layout/sky130A.tcl`: MP1 to MP3 are W/L = 20/20 um each, as four fingers of 5/20 um, and each bipolar cell holds one device.
+The sizes come from `mirlaw size` through `layout/sky130A_sizes.tcl`.
 
 ## Files
 
@@ -88,7 +110,7 @@ Until `mirlaw size` sets them, the sizes are the provisional ones in `layout/sky
 | `spec/banba.tcl` | design targets per kit |
 | `xschem/` | the block's schematic, per-kit symbols and xschemrc, the benches and their generator |
 | `lib/benches.tcl`, `lib/loop.tcl` | the benches' control code and the loop probe |
-| `netlist/<kit>/` | per-kit cell netlists (`bjt_array`, `mirror`, `pstack`) typed out by `netlist/cells.tcl` |
+| `netlist/<kit>/` | per-kit cell netlists (`bjt_array`, `mirror`, `pstack`, `nstack` for the first-stage load, `cap_array` for C_X) typed out by `netlist/cells.tcl` |
 | `tools/` | the short-run comparison, the Monte Carlo benchmark and the ladder plots |
 | `doc/ladder.md` | the current-ladder study |
 | `tests/` | tcltest suites, the generator of the test layouts (`tests/cases/`) and the planted faults (`tests/faults/`) |
