@@ -129,7 +129,7 @@ Findings
      - MPD shares the mirror's VSG and so its gm/ID. At the G-pole rule's 8.1 /V and r = 0.25 the RS5 drop is 0.44 V, and the first headroom rule sums to 2.05 V at ss_cold, over the 2.0 V supply.
      - high
      - The first headroom rule computes the RS5 drop at every point from the r that ``size`` chose and MPD's gm/ID there. ``size`` trades r, C_X and the mirror form under it, and r = 0.2 to 0.3 is no longer asked for where the loop bench shows the margin.
-     - In part. The ``loop`` bench at every corner (63.2 to 77.4 degrees at r = 1.15 on the schematic, no figure at the two low-resistor crossings). The test ``mn5-headroom-ss-cold`` fails, listed as ``mirlaw:miss:mn5-headroom-ss-cold``: ``size`` judged the headroom by a 20 um test stack, and the block's MN5 keeps 19.8 mV of VDS - VDSAT at ss_cold. Not built yet: the headroom rule from the chosen devices in ``size``.
+     - In part. ``size`` evaluates the first rule at 15 points with the devices it chose (a point deck per point, with the core's current at that point), and the RS5 drop is that of the chosen RS5 at each point's current. Tests: ``headroom-mirror-stack`` (1 mV past the bound fails, 1 mV inside passes), ``headroom-mn5-vds``, ``headroom-against-block`` (the point deck's MN5 VDS at ss_cold against the ``dc`` bench on the block, within 10 %), ``headroom-rows-schematic`` (MN5's VDS at least 150 mV at every corner of the lock on the schematic) and ``mn5-headroom-ss-cold``, which now passes. The ``loop`` bench gives 51.9 to 69.2 degrees at every corner. Not built yet: the phase_margin row after extraction.
    * - 19
      - A start-up pull-down limited for a 1.0 V peak is too slow at ss_cold
      - With MPD at a quarter of the mirror, a 1.0 V peak caps the pull-down at 0.42 uA, G must fall about 1.33 V before release (61 us on 19 pF), and the G pole adds about 32 us, so the best case is 87 to 91 us.
@@ -141,30 +141,30 @@ Findings
      - The start-up bench takes its own operating point as the reference of both figures, and the loop linearises around its own point, so a false solution makes a good circuit fail or gives the margin of no real state.
      - medium
      - Every operating point that a bench solves or linearises around is held net by net within the rails and solved again where it is not, or is taken from the guarded ``dc`` run.
-     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V and solve again by source stepping. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. Not built yet: the ``startup`` bench. The first solve of each point now starts with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
+     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V (the deck benches also VREF within half and one and a half times its design value) and solve again with gmin stepping down to 1e-15. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. Not built yet: the ``startup`` bench. On the resized block, two more kinds of false point appeared. ngspice's last resort, a transient that it reports as the operating point, ended after its default 10 us on states inside the rails that were no operating point (VREF 2.86 V at ss_cold_2v0_rlow and 3.34 V, and 0.395 V at fs, -40 C and 2.0 V, where the same deck from a plain Newton start gives 0.599 V), so the benches now cut it to 10 ps and it fails with an error. The ideal-amplifier core of ``size`` fell into its balanced state near zero current at ss_cold_2v0_rlow (VREF 0.21 V), so its amplifier now holds 2.5 V on the mirror at zero input and every point deck is held within 20 % of the design VREF. The gmin-stepping start of commit 958048a (below) also stepped resistor bodies into overflows on the resized block, so every solve starts again by plain Newton, from node guesses that follow the supply in ``line`` and the temperature in ``tc``, at a reltol of 1e-5. The earlier history of this row follows. The first solve of each point had been changed to start with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
    * - 21
      - Headroom held at nine points while the sweeps reach worse ones
      - The tc sweep at ss_cold_2v0_rlow ends at ss, 2.0 V, 125 C with low resistors, and the line sweep at ss_hot passes through ss, 2.0 V, 125 C with high resistors, where the mirror's VSG is largest.
      - medium
      - ``size`` holds the headroom rules at both ends of the temperature sweep and at 2.0 V for every corner of the lock.
-     - In part. The ``tc`` and ``line`` benches run at all nine corners, and both miss at the two low-resistor crossings (226 and 373 ppm/C, 30.8 and 40.2 mV/V), listed on ``signoff/pending``. Not built yet: the rule in ``size``.
+     - ``size`` holds every rule at each corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V (15 points). Tests: ``lock-corners``, ``lock-points``, ``lock-garbled``, ``lock-missing``, ``lock-passives``, and the headroom tests of finding 18. On the resized schematic, ``tc`` reads 16.2 to 20.3 ppm/C and ``line`` 0.18 to 0.25 mV/V at all nine corners. The binding point is sf, -40 C, 2.0 V with low resistors, a sweep end that is no corner of the lock: there the tail's VSD keeps 164 mV against 150 mV.
    * - 22
      - The saturation rule rejects devices that are in triode by design
      - In a four-segment stack only the drain-side segment is saturated, and a released sense copy runs at 1.43 times the sink until it leaves saturation, so the rule as first written rejects every stacked mirror and every working start-up.
      - medium
      - The rule applies to a stack at its drain-side segment and to the start-up's sense and hysteresis copies at the trip point.
-     - Not built yet. The headroom tests of ``size`` and the ``startup`` bench's release point.
+     - In part. ``size`` applies the saturation rule to each stack at its drain-side segment (MP1 to MP3, MPD, MPL and the load stack) and to MSC and MSH at the trip point. Tests: ``headroom-saturation-stack``, ``headroom-saturation-pair``, ``headroom-saturation-mn4`` and ``headroom-startup``, each 1 mV past and inside its bound. Not built yet: the ``startup`` bench's release point. The trip point of ``size`` is the current start-up's (MSN at the pull-up's current), which the start-up redesign replaces.
    * - 23
      - Headroom won by cutting MN5's degeneration loses the phase margin
      - A point that met every headroom rule did so by cutting RS5 from 365 to 20 um, which added 14 to 21 dB of loop gain and left 3.9 degrees at tt and -6.7 degrees at ff_cold.
      - high
      - The pair's tail current is a lever of its own: a smaller tail lowers the first stage's gm and the unity-gain frequency without taking MN5's headroom. The start-up must then charge X.
-     - In part. The ``loop`` bench at every corner, which would read such a point's margin. Not built yet: the resize, and the MN5 and tail headroom rows of the ``dc`` bench.
+     - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 13 pF in eight units, and the ``loop`` bench reads 51.9 to 69.2 degrees. The ``dc`` bench prints MN5's VDS (271 mV at least) and the tail's VSD (203 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
 
 Cases from a second review
 ==========================
 
-Three more cases were raised against the design by reading it. Each bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17). Each was then run in the shortest simulation that shows it, on the SKY130 schematic of commit 958048a. Case 2 held, and cases 1 and 3 stay open until the ``startup`` bench and ``check`` are built.
+Three more cases were raised against the design by reading it. Each bears on a fix above (findings 6 and 14, finding 13, and findings 1, 7 and 17). Each was then run in the shortest simulation that shows it, on the SKY130 schematic of commit 958048a. Case 2 held there and is closed on the resized block. Cases 1 and 3 stay open until the ``startup`` bench and ``check`` are built.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Still open. ``size`` holds the rule (tests ``headroom-limit`` and ``headroom-both-drops``), but with the VSG of a 20 um test stack. On the block, MN5 keeps 19.8 mV of VDS - VDSAT at ss_cold and -4.3 mV at ff_cold (``dc`` bench with MN5's operating point printed, ``signoff sim ... --schematic``), and is in triode at both low-resistor crossings. The test ``mn5-headroom-ss-cold`` fails (-35.3 mV at ss, -40 C, 2.0 V with nominal resistors) and is listed as ``mirlaw:miss:mn5-headroom-ss-cold``.
+     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails a rule 1 mV past its bound (``headroom-mirror-stack``). The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). The earlier tests ``headroom-limit`` and ``headroom-both-drops`` are gone, the second having checked only that addition commutes. On the block, MN5's VDS is 271 to 2077 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.

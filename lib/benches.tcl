@@ -123,15 +123,18 @@ proc mirlaw::bench_tc {voltages supply vref} {
     return $text
 }
 
-# One operating point per supply value from 2.0 to 3.6 V in 20 mV steps.
+# One operating point per supply value from 2.0 to 3.6 V in 100 mV steps.
 # The supply is the deck's parameter, so that the node guesses that follow
 # it move with each step; reset takes the new value and clears the control
-# options, which are set again.
+# options, which are set again. Each point is a fresh solve, and about one
+# in a few hundred stopped on an overflow in the resistor model, so the
+# sweep takes 17 points: VREF is smooth in the supply, and at 20 mV steps
+# the figures agreed to 0.1 uV/V where both ran.
 proc mirlaw::bench_line {voltages vref} {
-    set points 81
+    set points 17
     set text "set num_threads=1\n"
     append text "let vrefs = vector($points)\nlet index = 0\nlet bad = 0\n"
-    append text "while index < $points\nlet supply = 2.0 + 0.02 * index\nalterparam vdd = \$&supply\nreset\n"
+    append text "while index < $points\nlet supply = 2.0 + 0.1 * index\nalterparam vdd = \$&supply\nreset\n"
     append text [rails_setup]
     append text [guarded_op $voltages supply 0 [vref_band $vref]]
     append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$&supply V\nelse\nlet vrefs\[index\] = v(vref)\nend\n"

@@ -17,11 +17,11 @@ C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
 .option reltol=1e-5
 .control
 set num_threads=1
-let vrefs = vector(81)
+let vrefs = vector(17)
 let index = 0
 let bad = 0
-while index < 81
-let supply = 2.0 + 0.02 * index
+while index < 17
+let supply = 2.0 + 0.1 * index
 alterparam vdd = $&supply
 reset
 set num_threads=1

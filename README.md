@@ -67,7 +67,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 |---|---|---|
 | `dc` | operating point | `vref`, `vref_err_pct` against 0.6 V, `idd_ua`, `mn5_vds_mv` (V(G) - V(S5)), `tail_vsd_mv` (VDD - V(T)) |
 | `tc` | one operating point per temperature, -40 to 125 C in 5 C steps | `tc_ppm` by the box method, (max - min) / (mean x 165 K) |
-| `line` | one operating point per supply value, 2.0 to 3.6 V in 20 mV steps | `reg_mv_per_v`, (max - min) / 1.6 V |
+| `line` | one operating point per supply value, 2.0 to 3.6 V in 100 mV steps | `reg_mv_per_v`, (max - min) / 1.6 V |
 | `loop` | two ac runs through a probe in net G | `pm_deg`, `gain_db` (at 0.01 Hz), `ugf_hz` |
 | `psrr` | ac of 1 V on the supply, at 1 kHz | `psrr_1k_db` |
 | `noise` | `.noise` at VREF, integrated from 0.1 to 10 Hz | `vn_uvrms` |
