@@ -161,6 +161,8 @@ Findings
      - The pair's tail current is a lever of its own: a smaller tail lowers the first stage's gm and the unity-gain frequency without taking MN5's headroom. The start-up must then charge X.
      - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 13 pF in eight units, and the ``loop`` bench reads 51.9 to 69.2 degrees. The ``dc`` bench prints MN5's VDS (271 mV at least) and the tail's VSD (203 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
 
+The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff sim signoff/banba_sky130.toml BENCH --schematic`` for each bench at commit 3346b64, and those of ``line`` in 100 mV steps from the same command at commit bd5cc37. The sizes come from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at commit 3346b64.
+
 Cases from a second review
 ==========================
 
