@@ -6,9 +6,7 @@ proc mirlaw::lock_corners {path} {
     if {![file exists $path]} {
         error "limits file $path not found"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [read_file $path] \n]
     set corners {}
     set inside 0
     foreach line $lines {

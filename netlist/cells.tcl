@@ -74,33 +74,25 @@ set out [open [file join $folder mirror.spice] w]
 puts -nonewline $out $text
 close $out
 
-# STACK
-# The other devices on G are series stacks of the mirror's segments.
-set text [header pstack $kit_name]
-append text ".subckt pstack d g s b w=1\n"
-set node d
-for {set j 1} {$j <= $segments} {incr j} {
-    set next [expr {$j == $segments ? "s" : "m$j"}]
-    append text "X$j $node g $next b $pfet w=\{w\} l=[dict get $sizes mirror_length]\n"
-    set node $next
+# STACKS
+# Series segments of one length behind one width parameter: the other
+# devices on G as stacks of the mirror's segments, and the first stage's
+# load.
+proc stack_cell {name device count length kit_name} {
+    set text [header $name $kit_name]
+    append text ".subckt $name d g s b w=1\n"
+    set node d
+    for {set j 1} {$j <= $count} {incr j} {
+        set next [expr {$j == $count ? "s" : "m$j"}]
+        append text "X$j $node g $next b $device w=\{w\} l=$length\n"
+        set node $next
+    }
+    append text ".ends\n"
+    return $text
 }
-append text ".ends\n"
-write_cell $folder pstack $text
-
-# LOAD STACK
-# The first stage's load, series segments of one length
-set nfet [dict get $devices nfet]
-set text [header nstack $kit_name]
-append text ".subckt nstack d g s b w=1\n"
-set node d
-set count [dict get $sizes load_segments]
-for {set j 1} {$j <= $count} {incr j} {
-    set next [expr {$j == $count ? "s" : "m$j"}]
-    append text "X$j $node g $next b $nfet w=\{w\} l=[dict get $sizes load_length]\n"
-    set node $next
-}
-append text ".ends\n"
-write_cell $folder nstack $text
+write_cell $folder pstack [stack_cell pstack $pfet $segments [dict get $sizes mirror_length] $kit_name]
+write_cell $folder nstack [stack_cell nstack [dict get $devices nfet] [dict get $sizes load_segments] \
+    [dict get $sizes load_length] $kit_name]
 
 # CAPACITOR ARRAY
 # C_X as equal square units, each its own instance
