@@ -71,7 +71,6 @@ proc mirlaw::shunt_estimate {kit design check} {
         + [dict get $design msc_width] + [dict get $design msh_width]) * [dict get $design mirror segments] * [dict get $kit block segment]}]
     set c_g [expr {$gate_area * [dict get $kit block cox] * 1e-15}]
     set pole_g [pole $gm_d $c_g]
-    set s [dict get $design sensitivities]
     return [shunt_capacitor $gm1 [expr {$gm5_eff / $gm_d}] [dict get $design core_gain] $pole_g]
 }
 
