@@ -27,7 +27,7 @@ netlists:
 	tclsh netlist/cells.tcl $(KIT)
 
 XSCHEM := HOME=$(TOOL_HOME) xschem -n -s -q -x --rcfile xschem/$(KIT)/xschemrc
-SYMBOLS := $(wildcard xschem/symbols/$(KIT)/*.sym) xschem/banba.sym
+SYMBOLS := $(wildcard xschem/symbols/$(KIT)/*.sym) $(wildcard xschem/*.sym)
 
 BLOCK_CELLS := $(foreach cell,pstack nstack cap_array,netlist/$(KIT)/$(cell).spice)
 
@@ -57,17 +57,20 @@ clean:
 	rm -rf build
 
 # COEFFICIENT TABLES
-# Long runs (200 samples each); the tables are committed.
+# Long runs of 200 samples each, whose tables are committed. FORCE reruns
+# every table, because a table has no prerequisite that make could compare.
 TABLES := tables/sky130A/pfet_g5v0d10v5.tcl tables/sky130A/nfet_g5v0d10v5.tcl \
 	tables/sky130A/pnp_05v5.tcl tables/sky130A/res_xhigh_po.tcl \
 	tables/ihp-sg13g2/sg13_hv_pmos.tcl tables/ihp-sg13g2/sg13_hv_nmos.tcl \
 	tables/ihp-sg13g2/npn13G2.tcl tables/ihp-sg13g2/rppd.tcl
 
-.PHONY: tables
+.PHONY: tables FORCE
 tables: $(TABLES)
 
-tables/%.tcl:
+tables/%.tcl: FORCE
 	bin/mirlaw characterize -kit $(word 1,$(subst /, ,$*)) -dev $(word 2,$(subst /, ,$*)) -samples 200 -seed 1
+
+FORCE:
 
 # SHORT CHARACTERIZE RUNS
 # 20 samples of one device per kit, held against the committed tables.

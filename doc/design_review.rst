@@ -2,9 +2,9 @@
 Design review
 =============
 
-The plan for the Banba reference and the mirlaw sizing tool was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed plan gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23. Finding 11 was rejected. No limit of the specification was eased by any fix.
+The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23. Finding 11 was rejected. No limit of the specification was eased by any fix.
 
-The numbering, failing cases and severities are those of the design review of the plan. The fixes are in the plan itself (Banba reference and the mirlaw sizing tool).
+The numbering, failing cases and severities are those of the design review (Design review of the plan). The fixes are in the design document itself.
 
 Four build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py``, the tests of ``mirlaw characterize`` and ``mirlaw size``, and the tests of the benches. The ``dc``, ``tc``, ``line``, ``loop``, ``psrr`` and ``noise`` benches hold the SKY130 schematic of the block to its rows at the nine corners of the lock. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
 
@@ -23,10 +23,10 @@ Findings
      - Covering test or run
    * - 1
      - Mismatch sensitivities wrong, tap and load terms missing
-     - MP2 against MP1 enters with -1.55 (plan 0.46), RB and the tap segments are unlisted and the first-stage load offset is missing, and with them ``size`` predicts 0.6 to 0.9 % where the Monte Carlo gives 1.1 to 1.5 %.
+     - MP2 against MP1 enters with -1.55 (design document 0.46), RB and the tap segments are unlisted and the first-stage load offset is missing, and with them ``size`` predicts 0.6 to 0.9 % where the Monte Carlo gives 1.1 to 1.5 %.
      - high
      - ``size`` takes every sensitivity from a core deck with kit devices, one source perturbed at a time. The budget lists all sources, the amplifier load included.
-     - In part. The size tests ``size-sensitivity-*`` hold each of the eleven sensitivities of the tool's core-deck step within 5 % of a hand solution of an ideal core. Not built yet: the per-term perturbation checks in ``check`` (each sensitivity within 5 % of a perturbation of the real netlist).
+     - In part. The size tests ``size-sensitivity-*`` hold each of the fourteen sensitivities of the tool's core deck (with the tool's own amplifier and perturbation list, ``size-amplifier-bounds`` and ``size-perturbations-cover``) within 5 % of a hand solution of an ideal core. ``size-kit-core-point`` and ``size-kit-core-sensitivities`` run the core with kit devices against hand figures. Not built yet: the per-term perturbation checks in ``check`` (each sensitivity within 5 % of a perturbation of the real netlist).
    * - 2
      - Resistive taps cost more area than the SKY130 block has
      - Holding the tap term to 0.3 % at k = 0.5 takes about 25,000 um2 of res_xhigh_po per divider, and the SKY130 block comes to about 57,000 um2 before wiring.
@@ -85,7 +85,7 @@ Findings
      - Spread row said to miss a shifted mean
      - The claim was that MP3 at half width moves every sample by about -50 % and that a 3sigma row, judging only the width, would pass it.
      - rejected
-     - No change to the row. The "3sigma" statistic of signoff holds both mean - 3 sigma and mean + 3 sigma against min and max (signoff's help on the specification, the statistics list). A mean of -50 % therefore fails the -3 % to 3 % row. The plan now names MP3 as the halved device.
+     - No change to the row. The "3sigma" statistic of signoff holds both mean - 3 sigma and mean + 3 sigma against min and max (signoff's help on the specification, the statistics list). A mean of -50 % therefore fails the -3 % to 3 % row. The design document now names MP3 as the halved device.
      - Not built yet. The ``half_width_mirror`` fault, which must turn vref_spread from pass to fail.
    * - 12
      - The loop probe cannot be inserted into an extracted block
@@ -186,7 +186,7 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails a rule 1 mV past its bound (``headroom-mirror-stack``). The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). The earlier tests ``headroom-limit`` and ``headroom-both-drops`` are gone, the second having checked only that addition commutes. On the block, MN5's VDS is 271 to 2077 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
+     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 271 to 2077 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.

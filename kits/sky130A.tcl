@@ -87,6 +87,8 @@ dict create \
         segments {1 2 3 4}
         mirror_width_min 5.0
         mirror_width_max 160.0
+        finger_width_max 20.0
+        mirror_row_max 220.0
         pfet_width_min 0.42
         resistor_width_min 0.35
         resistor_widths {0.35 0.69 1.41 2.85 5.73}
@@ -102,7 +104,7 @@ dict create \
         rs5_drops {0.02 0.05 0.1 0.2}
         load_segments {1 2 4 6}
         phase_margin 50
-        densities {mos 2.93 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
+        densities {mos 3.15 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
         density_cells {mos mirror bipolar bjt_array}
         headroom_margin 0.15
         drop_min 0.05

@@ -13,7 +13,8 @@ proc build {cellname folder} {
         }
         mirror {
             mirlaw::mirror mirror [dict get $sizes mirror_width] [dict get $sizes mirror_length] \
-                [dict get $sizes mirror_fingers] [dict get $sizes mirror_segments] $folder
+                [dict get $sizes mirror_fingers] [dict get $sizes mirror_segments] $folder \
+                [dict get $sizes mirror_rows]
         }
         default {
             error "unknown cell $cellname"

@@ -233,32 +233,55 @@ proc mirlaw::bjt_array {cellname units folder} {
 
 # MIRROR ROW
 
-# Pairs of fingers that share a drain, in the order A B C C B A repeated, so
-# the three devices share one centroid. Returns the drain net of each pair.
-proc mirlaw::pair_order {fingers} {
-    set order {}
-    for {set pair 0} {$pair < $fingers / 2} {incr pair} {
-        if {$pair % 2 == 0} {
-            lappend order A B VREF
-        } else {
-            lappend order VREF B A
-        }
+# The pairs of fingers that share a drain, as a list of rows of drain nets.
+# The sequence A B VREF VREF B A, repeated, reads the same both ways, so
+# filled in row by row it gives a grid that maps onto itself under a half
+# turn, and the three devices share one centroid in x and in y.
+proc mirlaw::mirror_grid {fingers rows} {
+    if {$fingers < 4 || $fingers % 4 != 0} {
+        error "mirror: $fingers fingers per device, one centroid needs a multiple of 4"
     }
-    return $order
+    set units [expr {3 * $fingers / 2}]
+    if {$rows < 1 || $units % $rows != 0} {
+        error "mirror: $rows rows do not divide the $units pairs of fingers"
+    }
+    set sequence {}
+    for {set block 0} {$block < $fingers / 4} {incr block} {
+        lappend sequence A B VREF VREF B A
+    }
+    set per_row [expr {$units / $rows}]
+    set grid {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend grid [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
+    }
+    return $grid
+}
+
+# A straight tap, drawn as one side of a tap ring.
+proc mirlaw::tap_bar {prefix x0 y0 x1 y1} {
+    variable kit
+    set inset [expr {($y1 - $y0 - [dict get $kit cut]) / 2.0}]
+    paint_rect [dict get $kit ${prefix}_diff] $x0 $y0 $x1 $y1
+    paint_rect locali $x0 $y0 $x1 $y1
+    paint_rect metal1 $x0 $y0 $x1 $y1
+    paint_rect [dict get $kit ${prefix}_cont] [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+        [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    paint_rect viali [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+        [expr {$x1 - $inset}] [expr {$y1 - $inset}]
 }
 
 # Each device is a number of parallel fingers, each a series stack of
-# segments. Neighbouring stacks share a drain; the strips inside a stack are
-# left unwired.
-proc mirlaw::mirror {cellname width length fingers segments folder} {
+# segments. Neighbouring stacks share a drain, and the strips inside a stack
+# are left unwired. Every row of the grid is one generated device with a
+# dummy gate at each end.
+proc mirlaw::mirror {cellname width length fingers segments folder rows} {
     variable kit
-    if {$fingers < 2 || $fingers % 2 != 0} {
-        error "mirror: $fingers fingers per device, need an even count of at least 2"
-    }
     if {$segments < 1} {
         error "mirror: $segments segments, need at least one"
     }
-    set total [expr {3 * $fingers * $segments + 2}]
+    set grid [mirror_grid $fingers $rows]
+    set units [llength [lindex $grid 0]]
+    set total [expr {2 * $segments * $units + 2}]
     set strip [dict get $kit pfet_strip]
     set pitch [expr {$length + $strip}]
     set shift [dict get $kit pfet_shift]
@@ -266,95 +289,158 @@ proc mirlaw::mirror {cellname width length fingers segments folder} {
     set line [dict get $kit strip_metal]
     set track [dict get $kit track_width]
     set via [dict get $kit via_size]
+    set via2 [dict get $kit via2_size]
     set width_ring [dict get $kit ring_width]
     set well [dict get $kit well_margin]
+    set step [expr {$track + 0.5}]
     set top [expr {$width / 2.0 + $shift}]
     set bottom [expr {-$width / 2.0 + $shift}]
     set half [expr {$length / 2.0 - [dict get $kit strap_inset]}]
     begin $cellname
 
-    # DEVICE
-    # One generated device of all fingers, so neighbouring fingers share
-    # diffusion. The nets of its strips and gates are set by the wiring below.
-    place [dict get $kit pfet_device] MP 0 0 [list w $width l $length nf $total \
-        guard 0 topc 1 botc 0]
+    # ROW FRAME
+    # Heights are from the device origin of a row. The gate strap is on top,
+    # the drain buses and the VDD rail below. Every row has room for the
+    # most buses that any row needs, so the rows share one pitch.
+    set slots 1
+    foreach nets $grid {
+        set slots [expr {max($slots, [llength [lsort -unique $nets]])}]
+    }
+    set strap_top [expr {$top + $strap_hi + 0.6}]
+    set bus_top [expr {$bottom - 1.0}]
+    set rail_top [expr {$bus_top - $slots * $step}]
+    set rail_bottom [expr {$rail_top - $width_ring}]
+    set height [expr {$strap_top - $rail_bottom + 1.0}]
+    set strip_bottom [expr {$bottom + 0.06}]
     for {set k 0} {$k <= $total} {incr k} {
         set strip_x($k) [expr {($k - $total / 2.0) * $pitch}]
-        set net($k) VDD
     }
-    set pair 0
-    foreach drain [pair_order $fingers] {
-        set base [expr {1 + 2 * $segments * $pair}]
-        for {set step 1} {$step < 2 * $segments} {incr step} {
-            set net([expr {$base + $step}]) inner
-        }
-        set net([expr {$base + $segments}]) $drain
-        incr pair
-    }
+    set first [expr {($strip_x(1) + $strip_x(2)) / 2.0}]
+    set last [expr {($strip_x([expr {$total - 2}]) + $strip_x([expr {$total - 1}])) / 2.0}]
 
     # RING AND WELL
     set x1 [expr {$strip_x($total) + $strip / 2.0 + 1.5 + $width_ring}]
     set x0 [expr {-$x1}]
-    set buses {A B VREF}
-    set bus_top [expr {$bottom - 1.0}]
-    set y0 [expr {$bus_top - [llength $buses] * 1.0 - 0.5 - $width_ring}]
-    set y1 [expr {$top + $strap_hi + 1.5 + $width_ring}]
+    set y0 [expr {$rail_bottom - 1.0 - $width_ring}]
+    set y1 [expr {($rows - 1) * $height + $strap_top + 1.0 + $width_ring}]
     paint_rect nwell [expr {$x0 - $well}] [expr {$y0 - $well}] [expr {$x1 + $well}] [expr {$y1 + $well}]
     tap_ring n $x0 $y0 $x1 $y1
 
-    # GATES
-    set first [expr {($strip_x(1) + $strip_x(2)) / 2.0}]
-    set last [expr {($strip_x([expr {$total - 2}]) + $strip_x([expr {$total - 1}])) / 2.0}]
-    paint_rect metal1 [expr {$first - $half}] [expr {$top + $strap_lo}] \
-        [expr {$last + $half}] [expr {$top + $strap_hi + 0.6}]
-    port_label G metal1 [expr {$first - $half}] [expr {$top + $strap_lo}] \
-        [expr {$last + $half}] [expr {$top + $strap_hi + 0.6}] 1
-
-    # A dummy's gate strap joins its outer strip, which is on VDD.
-    foreach {outer finger} [list 0 0 $total [expr {$total - 1}]] {
-        set centre [expr {($strip_x($finger) + $strip_x([expr {$finger + 1}])) / 2.0}]
-        set lo [expr {min($strip_x($outer) - $line / 2.0, $centre - $half)}]
-        set hi [expr {max($strip_x($outer) + $line / 2.0, $centre + $half)}]
-        paint_rect metal1 $lo [expr {$top + $strap_lo}] $hi [expr {$top + $strap_hi}]
-        paint_rect metal1 [expr {$strip_x($outer) - $line / 2.0}] $top \
-            [expr {$strip_x($outer) + $line / 2.0}] [expr {$top + $strap_hi}]
-    }
-
-    # DRAIN BUSES
-    set index 2
-    foreach bus $buses {
-        set level($bus) [expr {$bus_top - $index + 2}]
-        set lo {}
-        set hi {}
-        for {set k 0} {$k <= $total} {incr k} {
-            if {$net($k) eq $bus} {
-                lappend lo [expr {$strip_x($k) - $track / 2.0}]
-                lappend hi [expr {$strip_x($k) + $track / 2.0}]
-            }
-        }
-        set bx0 [tcl::mathfunc::min {*}$lo]
-        set bx1 [tcl::mathfunc::max {*}$hi]
-        paint_rect metal2 $bx0 [expr {$level($bus) - $track}] $bx1 $level($bus)
-        port_label $bus metal2 $bx0 [expr {$level($bus) - $track}] $bx1 $level($bus) $index
+    # Metal 3 lines beside the ring: G on the left, the drains on the right
+    set lane(G) [expr {$x0 - 1.0 - $track / 2.0}]
+    set index 0
+    foreach bus {A B VREF} {
+        set lane($bus) [expr {$x1 + 1.0 + $track / 2.0 + $index * $step}]
         incr index
     }
 
-    # STRIPS
-    # Drains run down in metal 1 to their bus, sources on to the ring. Both
-    # cross the buses of the other nets in metal 2.
-    set strip_bottom [expr {$bottom + 0.06}]
-    for {set k 0} {$k <= $total} {incr k} {
-        set sx0 [expr {$strip_x($k) - $track / 2.0}]
-        set sx1 [expr {$strip_x($k) + $track / 2.0}]
-        if {$net($k) eq "inner"} {
-            continue
-        } elseif {$net($k) eq "VDD"} {
-            paint_rect metal1 $sx0 [expr {$y0 + $width_ring / 2.0}] $sx1 $strip_bottom
-        } else {
-            set y [expr {$level($net($k)) - $track}]
-            paint_rect metal1 $sx0 $y $sx1 $strip_bottom
-            paint_rect via1 [expr {$strip_x($k) - $via / 2.0}] [expr {$y + ($track - $via) / 2.0}] \
-                [expr {$strip_x($k) + $via / 2.0}] [expr {$y + ($track + $via) / 2.0}]
+    set labelled {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row * $height}]
+        set nets [lindex $grid $row]
+
+        # DEVICE
+        # The nets of its strips and gates are set by the wiring below.
+        place [dict get $kit pfet_device] ROW_$row 0 $y [list w $width l $length nf $total \
+            guard 0 topc 1 botc 0]
+        for {set k 0} {$k <= $total} {incr k} {
+            set net($k) VDD
+        }
+        set unit 0
+        foreach drain $nets {
+            set base [expr {1 + 2 * $segments * $unit}]
+            for {set offset 1} {$offset < 2 * $segments} {incr offset} {
+                set net([expr {$base + $offset}]) inner
+            }
+            set net([expr {$base + $segments}]) $drain
+            incr unit
+        }
+
+        # GATES
+        set strap_y0 [expr {$y + $top + $strap_lo}]
+        set strap_y1 [expr {$y + $strap_top}]
+        paint_rect metal1 [expr {$first - $half}] $strap_y0 [expr {$last + $half}] $strap_y1
+        if {$row == 0} {
+            port_label G metal1 [expr {$first - $half}] $strap_y0 [expr {$last + $half}] $strap_y1 1
+        }
+
+        # A dummy's gate strap joins its outer strip, which is on VDD.
+        foreach {outer finger} [list 0 0 $total [expr {$total - 1}]] {
+            set centre [expr {($strip_x($finger) + $strip_x([expr {$finger + 1}])) / 2.0}]
+            set lo [expr {min($strip_x($outer) - $line / 2.0, $centre - $half)}]
+            set hi [expr {max($strip_x($outer) + $line / 2.0, $centre + $half)}]
+            paint_rect metal1 $lo $strap_y0 $hi [expr {$y + $top + $strap_hi}]
+            paint_rect metal1 [expr {$strip_x($outer) - $line / 2.0}] [expr {$y + $top}] \
+                [expr {$strip_x($outer) + $line / 2.0}] [expr {$y + $top + $strap_hi}]
+        }
+
+        # The gate strap leaves in metal 2 over the left dummy to the G line.
+        set gy [expr {($strap_y0 + $strap_y1) / 2.0}]
+        set gx [expr {$first - $half + $track / 2.0}]
+        paint_rect via1 [expr {$gx - $via / 2.0}] [expr {$gy - $via / 2.0}] \
+            [expr {$gx + $via / 2.0}] [expr {$gy + $via / 2.0}]
+        paint_rect metal2 [expr {$lane(G) - $track / 2.0}] [expr {$gy - $track / 2.0}] \
+            [expr {$gx + $track / 2.0}] [expr {$gy + $track / 2.0}]
+        lappend stops(G) $gy
+
+        # DRAIN BUSES
+        # Each bus runs right to its own metal 3 line, so no metal 2 crosses
+        # another.
+        set slot 0
+        foreach bus [lsort -unique $nets] {
+            set level($bus) [expr {$y + $bus_top - $slot * $step}]
+            set lo {}
+            for {set k 0} {$k <= $total} {incr k} {
+                if {$net($k) eq $bus} {
+                    lappend lo [expr {$strip_x($k) - $track / 2.0}]
+                }
+            }
+            set bx0 [tcl::mathfunc::min {*}$lo]
+            set bx1 [expr {$lane($bus) + $track / 2.0}]
+            set by0 [expr {$level($bus) - $track}]
+            paint_rect metal2 $bx0 $by0 $bx1 $level($bus)
+            lappend stops($bus) [expr {$level($bus) - $track / 2.0}]
+            if {$bus ni $labelled} {
+                set index [expr {2 + [lsearch {A B VREF} $bus]}]
+                port_label $bus metal2 $bx0 $by0 $bx1 $level($bus) $index
+                lappend labelled $bus
+            }
+            incr slot
+        }
+
+        # STRIPS
+        # Drains run down in metal 1 to their bus, sources on to the rail.
+        # Both cross the buses of the other nets in metal 2.
+        for {set k 0} {$k <= $total} {incr k} {
+            set sx0 [expr {$strip_x($k) - $track / 2.0}]
+            set sx1 [expr {$strip_x($k) + $track / 2.0}]
+            if {$net($k) eq "inner"} {
+                continue
+            } elseif {$net($k) eq "VDD"} {
+                paint_rect metal1 $sx0 [expr {$y + $rail_bottom}] $sx1 [expr {$y + $strip_bottom}]
+            } else {
+                set by0 [expr {$level($net($k)) - $track}]
+                paint_rect metal1 $sx0 $by0 $sx1 [expr {$y + $strip_bottom}]
+                paint_rect via1 [expr {$strip_x($k) - $via / 2.0}] [expr {$by0 + ($track - $via) / 2.0}] \
+                    [expr {$strip_x($k) + $via / 2.0}] [expr {$by0 + ($track + $via) / 2.0}]
+            }
+        }
+
+        # VDD RAIL
+        # The rail is an n-tap joined to the ring at both ends. The ring alone
+        # leaves the middle rows further than 15 um from a tap (LU.3).
+        tap_bar n $x0 [expr {$y + $rail_bottom}] $x1 [expr {$y + $rail_top}]
+    }
+
+    # METAL 3 LINES
+    foreach name {G A B VREF} {
+        set low [tcl::mathfunc::min {*}$stops($name)]
+        set high [tcl::mathfunc::max {*}$stops($name)]
+        paint_rect metal3 [expr {$lane($name) - $track / 2.0}] [expr {$low - $track / 2.0}] \
+            [expr {$lane($name) + $track / 2.0}] [expr {$high + $track / 2.0}]
+        foreach stop $stops($name) {
+            paint_rect via2 [expr {$lane($name) - $via2 / 2.0}] [expr {$stop - $via2 / 2.0}] \
+                [expr {$lane($name) + $via2 / 2.0}] [expr {$stop + $via2 / 2.0}]
         }
     }
     port_label VDD metal1 $x0 $y0 [expr {$x0 + $width_ring}] $y1 5

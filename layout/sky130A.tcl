@@ -8,6 +8,7 @@ set mirlaw::kit [dict create \
     well_margin 0.6 \
     track_width 0.5 \
     via_size 0.3 \
+    via2_size 0.4 \
     p_diff psubdiff \
     p_cont psubdiffcont \
     n_diff mvnsubdiff \

@@ -21,18 +21,21 @@ proc mirlaw::rails_count {voltages supply} {
 }
 
 # Control lines that solve an operating point and leave in `out` the number
-# of voltages outside the rails (and of any extra terms). The retry skips
-# the plain Newton start and steps gmin down to 1e-15. With keep, a solve
-# that needed the retry keeps its settings, so that an ac or noise
-# analysis after it linearises around the same point.
+# of voltages outside the rails (and of any extra terms). The first retry
+# skips the plain Newton start and steps gmin down to 1e-15. The second steps the source alone, because gmin
+# stepping under the kit's hsa mode ended on B at 3.19 V at
+# ss_cold_2v0_rlow and 2.2 V, where source stepping found the true point.
+# With keep, a solve that needed a retry keeps its settings, so that an ac
+# or noise analysis after it linearises around the same point.
 proc mirlaw::guarded_op {voltages supply {keep 0} {extra ""}} {
     set count [rails_count $voltages $supply]
     if {$extra ne ""} {
         append count " + $extra"
     }
     set text "op\nlet out = $count\nif out > 0\noptran 0 1 1 1e-12 1e-11 0\noption gmin=1e-15\nop\nlet out = $count\n"
+    append text "if out > 0\noption gmin=1e-12 gminsteps=0\nop\nlet out = $count\nend\n"
     if {!$keep} {
-        append text "optran 1 1 1 1e-12 1e-11 0\noption gmin=1e-12\n"
+        append text "option gmin=1e-12 gminsteps=10\n"
     }
     append text "end\n"
     return $text
@@ -51,14 +54,18 @@ proc mirlaw::required_op {voltages supply {keep 0} {extra ""}} {
     return $text
 }
 
-# Every solve starts from the node guesses by plain Newton, then gmin and
-# source stepping. ngspice's last resort, a transient from the start that
-# it reports as the operating point, is cut to 10 ps so that it fails with
-# an error: at its default of 10 us it ended on states that were no
-# operating point but lay inside the rails (VREF 2.86 V at ss_cold_2v0_rlow
-# and 3.34 V, 0.395 V at fs, -40 C and 2.0 V).
-proc mirlaw::rails_setup {} {
-    return "set num_threads=1\noptran 1 1 1 1e-12 1e-11 0\n"
+# A solve starts from the node guesses by plain Newton, then gmin and
+# source stepping. The line bench skips the plain Newton start, because
+# its first steps threw the xhigh_po body to 1e206 V at fs_cold_3v6_rhigh
+# and 2.1 V, and ngspice reports that overflow as an error even when
+# stepping then finds the point. The tc bench keeps it, because from a
+# gmin-stepping start it failed at three corners. ngspice's last resort, a
+# transient from the start that it reports as the operating point, is cut
+# to 10 ps so that it fails with an error: at its default of 10 us it ended
+# on states that were no operating point but lay inside the rails (VREF
+# 2.86 V at ss_cold_2v0_rlow and 3.34 V, 0.395 V at fs, -40 C and 2.0 V).
+proc mirlaw::rails_setup {{newton 1}} {
+    return "set num_threads=1\noptran $newton 1 1 1e-12 1e-11 0\n"
 }
 
 # The block's nets as bench voltages, the output at the top level.
@@ -135,7 +142,7 @@ proc mirlaw::bench_line {voltages vref} {
     set text "set num_threads=1\n"
     append text "let vrefs = vector($points)\nlet index = 0\nlet bad = 0\n"
     append text "while index < $points\nlet supply = 2.0 + 0.1 * index\nalterparam vdd = \$&supply\nreset\n"
-    append text [rails_setup]
+    append text [rails_setup 0]
     append text [guarded_op $voltages supply 0 [vref_band $vref]]
     append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$&supply V\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
     append text "let index = index + 1\nend\n"

@@ -2,30 +2,12 @@
 
 proc mirlaw::characterize {args} {
     variable root
-    set options [options $args {kit "" dev "" currents "" areas "" samples 200 seed 1 out ""}]
-    set kit [kit [dict get $options kit]]
-    set kit_name [dict get $kit name]
-    set name [dict get $options dev]
-    set device [device $kit $name]
-    foreach key {currents areas} {
-        if {[dict get $options $key] eq ""} {
-            dict set options $key [dict get $device $key]
-        }
+    set run [characterize_run {*}$args]
+    foreach key {kit kit_name name device currents units samples seed out command} {
+        set $key [dict get $run $key]
     }
-    set samples [dict get $options samples]
-    set seed [dict get $options seed]
-    if {![string is integer -strict $samples] || $samples < 2} {
-        error "-samples must be an integer of at least 2, got '$samples'"
-    }
-    if {![string is integer -strict $seed]} {
-        error "-seed must be an integer, got '$seed'"
-    }
-    set currents [lmap current [dict get $options currents] {spice_number $current}]
-    set areas [dict get $options areas]
-    set units [unit_pairs $kit $device $areas]
-    set out [dict get $options out]
-    if {$out eq ""} {
-        set out [file join $root tables $kit_name $name.tcl]
+    if {[catch {selftest} problem]} {
+        error "the fit failed its self-test, nothing was run: $problem"
     }
 
     # Decks and runs
@@ -69,11 +51,6 @@ proc mirlaw::characterize {args} {
             didi [fit_area $didi_points] dv [fit_area $dv_points] points $points left_out $left_out]
     }
 
-    # The fit is trusted only after the self-test.
-    if {[catch {selftest} problem]} {
-        error "no table written, the fit failed its self-test: $problem"
-    }
-    set command "bin/mirlaw characterize -kit $kit_name -dev $name -currents [list [dict get $options currents]] -areas [list $areas] -samples $samples -seed $seed"
     write_table $out $command [dict create kit $kit_name device $name \
         subckt [dict get $device subckt] samples $samples seed $seed \
         ngspice [ngspice_version] units $units currents $table]
@@ -83,6 +60,74 @@ proc mirlaw::characterize {args} {
         puts [format "  %8s A  A(dI/I) %.4g %%um  A(dV) %.4g mV um  gm/ID %.3g /V" \
             [format %g $current] [dict get $entry didi A] [dict get $entry dv A] [dict get $entry gm_id]]
     }
+}
+
+# The checked options of a run, its units and the command that repeats it.
+# Every value is checked here, before the self-test and the decks.
+proc mirlaw::characterize_run {args} {
+    variable root
+    set options [options $args {kit "" dev "" currents "" areas "" samples 200 seed 1 out ""}]
+    set kit [kit [dict get $options kit]]
+    set kit_name [dict get $kit name]
+    set name [dict get $options dev]
+    set device [device $kit $name]
+    foreach key {currents areas} {
+        if {[dict get $options $key] eq ""} {
+            dict set options $key [dict get $device $key]
+        }
+        if {[catch {llength [dict get $options $key]}]} {
+            error "-$key is not a list of values: [dict get $options $key]"
+        }
+    }
+    set samples [dict get $options samples]
+    set seed [dict get $options seed]
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "-samples must be an integer of at least 2, got '$samples'"
+    }
+    if {![string is integer -strict $seed]} {
+        error "-seed must be an integer, got '$seed'"
+    }
+
+    # Currents
+    set currents {}
+    foreach text [dict get $options currents] {
+        if {[catch {spice_number $text} current]} {
+            error "-currents: '$text' is not a number"
+        }
+        if {$current <= 0} {
+            error "-currents: a current is positive, got '$text'"
+        }
+        if {[match_current $current $currents] ne ""} {
+            error "-currents: '$text' is given twice"
+        }
+        lappend currents $current
+    }
+
+    # Areas
+    set areas [dict get $options areas]
+    foreach area $areas {
+        if {![is_positive $area]} {
+            error "-areas: an area is a positive number, got '$area'"
+        }
+    }
+    if {[llength [lsort -real -unique $areas]] != [llength $areas]} {
+        error "-areas: an area is given twice in '$areas'"
+    }
+    if {[catch {unit_pairs $kit $device $areas} units]} {
+        error "-areas: $units"
+    }
+
+    set out [dict get $options out]
+    set command [list bin/mirlaw characterize -kit $kit_name -dev $name \
+        -currents [join [dict get $options currents]] -areas [join $areas] -samples $samples -seed $seed]
+    if {$out ne ""} {
+        lappend command -out $out
+    } else {
+        set out [file join $root tables $kit_name $name.tcl]
+    }
+    return [dict create kit $kit kit_name $kit_name name $name device $device \
+        currents $currents areas $areas units $units samples $samples seed $seed out $out \
+        command [join [lmap word $command {shell_word $word}]]]
 }
 
 # The unit pairs of each area: instance sizes or device counts, and WL.
@@ -381,7 +426,8 @@ proc mirlaw::write_table {path command table} {
     close $handle
 }
 
-# A table as a dict; a missing or garbled table is an error.
+# A table as a dict. A missing or garbled table, or any value that is not a
+# number where one belongs, is an error.
 proc mirlaw::read_table {path} {
     if {![file exists $path]} {
         error "coefficient table $path not found"
@@ -390,10 +436,74 @@ proc mirlaw::read_table {path} {
     set text [read $handle]
     close $handle
     set body [regsub -all -line {^#.*$} $text ""]
-    if {[catch {dict size $body}] || ![dict exists $body currents] || ![dict exists $body kit]} {
+    if {[catch {dict size $body}]} {
         error "coefficient table $path is garbled"
     }
+    foreach key {kit device samples units currents} {
+        if {![dict exists $body $key]} {
+            error "coefficient table $path is garbled, it has no $key"
+        }
+    }
+    set samples [dict get $body samples]
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "coefficient table $path: samples is '$samples', not an integer of at least 2"
+    }
+    if {[catch {check_table_body [dict get $body units] [dict get $body currents]} problem]} {
+        error "coefficient table $path: $problem"
+    }
     return $body
+}
+
+proc mirlaw::check_table_body {units currents} {
+    if {[catch {llength $units}]} {
+        error "units is garbled"
+    }
+    foreach unit $units {
+        check_record units "" $unit {area wl} {area wl}
+    }
+    if {[catch {dict size $currents}] || [dict size $currents] == 0} {
+        error "currents is garbled or empty"
+    }
+    dict for {current entry} $currents {
+        if {![is_positive $current]} {
+            error "the current '$current' is not a positive number"
+        }
+        set where "at $current A"
+        check_record "" $where $entry {gm_id didi dv points} {gm_id}
+        foreach figure {didi dv} {
+            check_record $figure $where [dict get $entry $figure] {A intercept residual} {A}
+        }
+        if {[catch {llength [dict get $entry points]}]} {
+            error "points $where is garbled"
+        }
+        foreach point [dict get $entry points] {
+            check_record point $where $point {area didi_sigma dv_sigma} {area didi_sigma dv_sigma}
+        }
+    }
+}
+
+# A dict of numbers that holds the keys required, positive at the keys named.
+proc mirlaw::check_record {label where record required positive} {
+    if {[catch {dict size $record}]} {
+        error "[string trim "$label $where"] is garbled: $record"
+    }
+    foreach key $required {
+        if {![dict exists $record $key]} {
+            error "[string trim "$label $where"] has no $key"
+        }
+    }
+    dict for {key value} $record {
+        if {$key in {didi dv points left_out}} {
+            continue
+        }
+        set name [string trim "$label $key $where"]
+        if {![is_number $value]} {
+            error "$name is not a number: '$value'"
+        }
+        if {$key in $positive && $value <= 0} {
+            error "$name must be positive, got '$value'"
+        }
+    }
 }
 
 # Holds a short run against a committed table: at every current and area,

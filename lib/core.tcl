@@ -2,13 +2,17 @@
 # The Banba core with kit devices and an ideal amplifier. Every mismatch
 # source is a parameter: a relative step of a width, length or IS, the
 # amplifier's offset in mV, and 1 mV in series with the gate of each mirror
-# segment (a rise of |VT|). One instance per perturbed source lets a single
+# segment (its gate 1 mV below G, a fall of |VT|). One instance per perturbed source lets a single
 # operating point give every sensitivity.
 
 proc mirlaw::core_sources {design} {
+    set segments [dict get $design mirror segments]
+    if {![string is integer -strict $segments] || $segments < 1} {
+        error "a mirror needs a whole number of segments, not '$segments'"
+    }
     set names {voff dq1 dmp1 dmp2 dmp3 dr0 drat drab drbt drbb dr3}
     foreach device {mp1 mp2 mp3} {
-        for {set index 1} {$index <= [dict get $design mirror segments]} {incr index} {
+        for {set index 1} {$index <= $segments} {incr index} {
             lappend names dvt_${device}_$index
         }
     }
@@ -57,12 +61,19 @@ proc mirlaw::core_lines {kit design vdd} {
         append text "x$name $plus $minus 0 $resistor w=$w$scale l={$l*(1+d$name)}$scale\n"
     }
 
-    # Bounded high-gain amplifier. At zero input it puts 2.5 V on the
-    # mirror, which carries far more than the design current there, so the
-    # core's balanced states near zero current are no solutions of the deck.
-    set centre [expr {$vdd - 2.5}]
-    append text "voffs at ato {voff*1e-3}\nbamp g 0 v = $centre - 2.5 * tanh(1e3 * (v(ato) - v(bt)) / 2.5)\n"
+    append text [core_amplifier $vdd]
     return $text
+}
+
+# Bounded high-gain amplifier. At zero input it puts 2.5 V on the mirror,
+# which carries far more than the design current there, so the core's
+# balanced states near zero current are no solutions of the deck.
+# The core's own feedback factor is small, so a gain of 1e3 left a loop
+# gain near 15 and every sensitivity several percent low. At 1e5 they lie
+# within 1.5 % of the hand solution of the ideal core.
+proc mirlaw::core_amplifier {vdd} {
+    set centre [expr {$vdd - 2.5}]
+    return "voffs at ato {voff*1e-3}\nbamp g 0 v = $centre - 2.5 * tanh(1e5 * (v(ato) - v(bt)) / 2.5)\n"
 }
 
 proc mirlaw::core_subckt {kit design} {

@@ -11,20 +11,58 @@ proc mirlaw::read_spec {path kit_name} {
         error "spec $path has no entry for $kit_name"
     }
     set entry [dict get $spec $kit_name]
-    foreach key {vref branch_current ratio sigma_pct area_limit supply} {
+    if {[catch {dict size $entry}]} {
+        error "spec $path: the entry of $kit_name is garbled"
+    }
+    set keys {vref branch_current ratio sigma_pct area_limit supply temperatures}
+    foreach key [dict keys $entry] {
+        if {$key ni $keys} {
+            error "spec $path: unknown key $key for $kit_name; known: [join $keys {, }]"
+        }
+    }
+    foreach key $keys {
         if {![dict exists $entry $key]} {
             error "spec $path lacks $key for $kit_name"
         }
     }
-    foreach key {vref sigma_pct area_limit ratio} {
-        if {![string is double -strict [dict get $entry $key]]} {
-            error "spec $path: $key of $kit_name is not a number"
+
+    # Single values
+    foreach key {vref sigma_pct area_limit} {
+        if {![is_positive [dict get $entry $key]]} {
+            error "spec $path: $key of $kit_name is '[dict get $entry $key]', not a positive number"
         }
     }
     if {[dict get $entry vref] >= 1.0} {
-        error "spec $path: the reference must stay below 1 V"
+        error "spec $path: vref of $kit_name is [dict get $entry vref] V, and the reference must stay below 1 V"
     }
-    dict set entry branch_current [spice_number [dict get $entry branch_current]]
+    set ratio [dict get $entry ratio]
+    if {![string is digit -strict $ratio] || [string index $ratio 0] eq "0" || $ratio < 2} {
+        error "spec $path: ratio of $kit_name is '$ratio', not a count of emitters of at least 2"
+    }
+    set current [dict get $entry branch_current]
+    if {[catch {spice_number $current} value] || $value <= 0} {
+        error "spec $path: branch_current of $kit_name is '$current', not a positive current (such as 0.8u)"
+    }
+    dict set entry branch_current $value
+
+    # Ranges
+    foreach key {supply temperatures} unit {V C} {
+        set range [dict get $entry $key]
+        if {[catch {llength $range} count] || $count != 2
+                || ![is_number [lindex $range 0]] || ![is_number [lindex $range 1]]} {
+            error "spec $path: $key of $kit_name is '$range', not two numbers in $unit"
+        }
+        lassign $range low high
+        if {$low >= $high} {
+            error "spec $path: $key of $kit_name runs from $low to $high $unit, and the first must be the lower"
+        }
+    }
+    if {[lindex [dict get $entry supply] 0] <= 0} {
+        error "spec $path: supply of $kit_name starts at [lindex [dict get $entry supply] 0] V, not above zero"
+    }
+    if {[lindex [dict get $entry temperatures] 0] <= -273.15} {
+        error "spec $path: temperatures of $kit_name start at [lindex [dict get $entry temperatures] 0] C, below absolute zero"
+    }
     return $entry
 }
 

@@ -9,21 +9,64 @@ foreach part {kits stats fit selftest characterize split design devices core cor
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
-# Reads -name value pairs against a dict of defaults; an unknown option or
-# a missing value is an error.
+# Reads -name value pairs against a dict of defaults. A value that opens a
+# brace runs on to the word that closes it, because bash splits an unquoted
+# {1n 10n 100n} into three words. The outer braces are then dropped, so a
+# list can be given braced, quoted or both.
 proc mirlaw::options {arguments defaults} {
-    if {[llength $arguments] % 2 != 0} {
-        error "options come in pairs: $arguments"
-    }
     set result $defaults
-    foreach {name value} $arguments {
+    set index 0
+    while {$index < [llength $arguments]} {
+        set name [lindex $arguments $index]
         set key [string range $name 1 end]
         if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
-            error "unknown option $name; known: -[join [dict keys $defaults] { -}]"
+            set known "known: -[join [dict keys $defaults] { -}]"
+            if {[string index $name 0] ne "-"} {
+                error "unknown option $name (a list of values goes in quotes or braces); $known"
+            }
+            error "unknown option $name; $known"
+        }
+        incr index
+        if {$index >= [llength $arguments]} {
+            error "option $name has no value"
+        }
+        set value [lindex $arguments $index]
+        incr index
+        if {[string index $value 0] eq "\{"} {
+            while {[brace_end $value] < 0 && $index < [llength $arguments]} {
+                append value " " [lindex $arguments $index]
+                incr index
+            }
+            set end [brace_end $value]
+            if {$end < 0} {
+                error "the value of $name opens a brace that no word closes: $value"
+            }
+            if {$end == [string length $value] - 1} {
+                set value [string trim [string range $value 1 end-1]]
+            }
         }
         dict set result $key $value
     }
     return $result
+}
+
+# Index of the brace that closes the one at the start of text, or -1.
+proc mirlaw::brace_end {text} {
+    set depth 0
+    set index 0
+    foreach char [split $text ""] {
+        switch -- $char {
+            "\{" {incr depth}
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return $index
+                }
+            }
+        }
+        incr index
+    }
+    return -1
 }
 
 proc mirlaw::main {arguments} {

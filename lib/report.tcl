@@ -10,9 +10,9 @@ proc mirlaw::report {kit spec hand design check area} {
         lassign $form segments width matched broken
         puts [format "    %d  %7.2f  %7.0f  %s" $segments $width $matched [expr {$broken ? "fails" : "holds"}]]
     }
-    puts [format "  mirror: %d segments of %.2f/%.0f um (%d fingers)" [dict get $mirror segments] \
-        [dict get $mirror width] [dict get $kit block segment] \
-        [expr {max(2, 2 * int(ceil([dict get $mirror width] / 20.0)))}]]
+    set folding [mirror_folding [dict get $kit block] [dict get $mirror width] [dict get $mirror segments]]
+    puts [format "  mirror: %d segments of %.2f/%.0f um (%d fingers in %d rows)" [dict get $mirror segments] \
+        [dict get $mirror width] [dict get $kit block segment] [dict get $folding fingers] [dict get $folding rows]]
     set load [dict get $design load]
     puts [format "  pair W/L %.2f/%.1f um, load %d segments of %.2f/%.0f um, bipolar units %d" \
         [dict get $design pair width] [dict get $design pair length] [dict get $load segments] \

@@ -12,12 +12,18 @@ proc mirlaw::size {args} {
         error "-spec is required"
     }
     set spec [read_spec [dict get $options spec] $kit_name]
+    size_inputs $kit $options
     set folder [file join $root build size $kit_name]
     file delete -force $folder
     file mkdir $folder
 
     set hand [hand_design $kit $spec $folder]
     set design [first_design $kit $spec $hand]
+    set spec_file [file normalize [dict get $options spec]]
+    if {[string first $root/ $spec_file] == 0} {
+        set spec_file [string range $spec_file [string length $root/] end]
+    }
+    dict set design spec_file $spec_file
     set corners [kit_corners $kit]
     set points [headroom_points $corners [dict get $spec temperatures] [lindex [dict get $spec supply] 0]]
 
@@ -106,12 +112,36 @@ proc mirlaw::block_coefficients {kit spec} {
         bipolar [expr {[coefficient $tables(bipolar) didi [expr {$branch / 2.0}]] / sqrt(2) / sqrt([dict get $bipolar emitter_area])}]]
 }
 
+# MIRROR FOLDING
+# Fingers come in drain-sharing pairs, and a row of pairs has one centroid
+# for all three devices only when each device holds an even count of pairs,
+# so the finger count is a multiple of four. The rows take equal shares of
+# the pairs, as few rows as keep a row (dummies included) within the kit's
+# row length.
+proc mirlaw::mirror_folding {block width segments} {
+    set fingers [expr {4 * int(ceil($width / (4.0 * [dict get $block finger_width_max])))}]
+    set units [expr {3 * $fingers / 2}]
+    set segment [dict get $block segment]
+    set rows $units
+    for {set count 1} {$count <= $units} {incr count} {
+        if {$units % $count != 0} {
+            continue
+        }
+        set length [expr {(2 * $segments * $units / $count + 2) * $segment}]
+        if {$length <= [dict get $block mirror_row_max]} {
+            set rows $count
+            break
+        }
+    }
+    return [dict create fingers $fingers rows $rows finger_width [expr {$width / $fingers}]]
+}
+
 proc mirlaw::first_design {kit spec hand} {
     set block [dict get $kit block]
     set fixed [dict get $block fixed]
     set branch [dict get $spec branch_current]
     set design [dict create branch $branch vref [dict get $spec vref] k [dict get $hand k] units 1 \
-        mirror [dict create segments 2 width 20.0 fingers 2] \
+        mirror [dict create segments 2 width 20.0 fingers 4] \
         pair [dict create width 100.0 length [dict get $block pair_length]] \
         load [dict create width 20.0 length [dict get $block load_length] segments 1] \
         mn5 [dict get $fixed mn5] bias_sink [dict get $fixed bias_sink] tail_bias [dict get $fixed tail_bias] \
@@ -356,7 +386,7 @@ proc mirlaw::split_design {kit spec hand design folder} {
         }
         set settled [expr {abs($width / [dict get $design mirror width] - 1.0) < 0.02}]
         dict set design mirror width $width
-        dict set design mirror fingers [expr {max(2, 2 * int(ceil($width / 40.0)))}]
+        dict set design mirror fingers [dict get [mirror_folding $block $width $segments] fingers]
 
         # Devices from their areas
         dict set design pair width [expr {max(1.0, [dict get $split parts pair device_area] / [dict get $design pair length])}]

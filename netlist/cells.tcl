@@ -49,8 +49,9 @@ puts -nonewline $out $text
 close $out
 
 # MIRROR ROW
-# Each device is fingers parallel stacks of segments in series; a dummy is
-# one segment with all four terminals on VDD.
+# Each device is fingers parallel stacks of segments in series. Every row of
+# the layout ends in two dummies, each one segment with all four terminals
+# on VDD.
 set pfet [dict get $devices pfet]
 set size "w=[dict get $sizes mirror_width] l=[dict get $sizes mirror_length]"
 set segments [dict get $sizes mirror_segments]
@@ -66,8 +67,8 @@ foreach {device drain} {MP1 A MP2 B MP3 VREF} {
         }
     }
 }
-foreach side {1 2} {
-    append text "XMD_$side VDD VDD VDD VDD $pfet $size\n"
+for {set k 1} {$k <= 2 * [dict get $sizes mirror_rows]} {incr k} {
+    append text "XMD_$k VDD VDD VDD VDD $pfet $size\n"
 }
 append text ".ends\n"
 set out [open [file join $folder mirror.spice] w]

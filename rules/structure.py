@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Structure check of the matched cells: the bipolar array's dummy ring, active
-cells and guard ring, and the end dummies of a mirror row."""
+cells and guard ring, and the end dummies and common centroid of a mirror."""
 
 import argparse
 import math
@@ -25,17 +25,20 @@ KITS = {
             "metal1": "met1.drawing",
             "via1": "via.drawing",
             "metal2": "met2.drawing",
+            "via2": "via2.drawing",
+            "metal3": "met3.drawing",
             "bipolar": "pnp.drawing",
         },
-        "labels": {"local": "li1.label", "metal1": "met1.label", "metal2": "met2.label"},
+        "labels": {"local": "li1.label", "metal1": "met1.label", "metal2": "met2.label",
+                   "metal3": "met3.label"},
     },
 }
 
 CONDUCTORS = ["source_drain", "tap", "poly", "contact", "local", "local_via",
-              "metal1", "via1", "metal2"]
+              "metal1", "via1", "metal2", "via2", "metal3"]
 VIAS = [("source_drain", "contact"), ("tap", "contact"), ("poly", "contact"),
         ("contact", "local"), ("local", "local_via"), ("local_via", "metal1"),
-        ("metal1", "via1"), ("via1", "metal2")]
+        ("metal1", "via1"), ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3")]
 
 
 class CheckError(Exception):
@@ -69,7 +72,7 @@ def read_layout(path, cellname):
 
 
 class Nets:
-    """Flat connectivity of one cell, from diffusion to metal 2."""
+    """Flat connectivity of one cell, from diffusion to metal 3."""
 
     def __init__(self, layout, cell, kit, names):
         self.layout = layout
@@ -106,6 +109,11 @@ class Nets:
         if net is None:
             return None
         return net.expanded_name()
+
+    def names(self):
+        """Names that labels gave to nets."""
+        return {net.name for circuit in self.l2n.netlist().each_circuit()
+                for net in circuit.each_net() if net.name}
 
 
 def inner_point(polygon):
@@ -230,29 +238,151 @@ def check_array(nets, cellname, units):
 
 # MIRROR ROW
 
-def check_row(nets, cellname):
+def beside(gate, side):
+    """A probe of one database unit square just off the gate's left or right edge."""
+    box = gate.bbox()
+    y = box.center().y
+    if side == "left":
+        return db.Polygon(db.Box(box.left - 2, y - 1, box.left - 1, y + 1))
+    return db.Polygon(db.Box(box.right + 1, y - 1, box.right + 2, y + 1))
+
+
+def check_row(nets, cellname, drains):
     misses = []
     gates = list((nets.region("diff") & nets.region("poly")).merged().each())
     if not gates:
         raise CheckError(f"{cellname}: no transistor found")
+    # Gates whose spans in y overlap share a row
     rows = {}
-    for gate in gates:
-        rows.setdefault(gate.bbox().center().y, []).append(gate)
+    span = None
+    for gate in sorted(gates, key=lambda gate: gate.bbox().bottom):
+        box = gate.bbox()
+        if span is None or box.bottom >= span[1]:
+            span = [box.bottom, box.top]
+            rows[box.bottom] = []
+        span[1] = max(span[1], box.top)
+        rows[span[0]].append(gate)
     body = {nets.net("tap", polygon) for polygon in (nets.region("tap") & nets.region("nplus")).merged().each()}
 
+    # End dummies
+    ordered = []
     for number, y in enumerate(sorted(rows)):
         fingers = sorted(rows[y], key=lambda gate: gate.bbox().left)
+        ordered.append(fingers)
         ends = []
         for side, gate in (("left", fingers[0]), ("right", fingers[-1])):
-            box = gate.bbox()
-            left = db.Polygon(db.Box(box.left - 2, box.center().y - 1, box.left - 1, box.center().y + 1))
-            right = db.Polygon(db.Box(box.right + 1, box.center().y - 1, box.right + 2, box.center().y + 1))
-            terminals = {nets.net("poly", gate), nets.net("source_drain", left), nets.net("source_drain", right)}
+            terminals = {nets.net("poly", gate), nets.net("source_drain", beside(gate, "left")),
+                         nets.net("source_drain", beside(gate, "right"))}
             dummy = len(terminals) == 1 and None not in terminals and terminals <= body
             ends.append(f"{side} {'dummy' if dummy else 'active'}")
             if not dummy:
                 misses.append(f"row {number} has no dummy at its {side} end")
         print(f"{cellname}: row {number} of {len(fingers)} fingers, {', '.join(ends)}")
+
+    misses += check_centroid(nets, cellname, ordered, body, drains)
+    return misses
+
+
+def finger_drain(left, right, index, body, drains, labelled):
+    """The drain net that the gate at index reaches through the inner strips
+    of its stack, "dummy" where both ends are on the body, or None. The walk
+    stops at the first labelled or body net on each side."""
+    ends = []
+    for side, step in ((left, -1), (right, 1)):
+        position = index
+        net = side[position]
+        while net is not None and net not in labelled:
+            neighbour = position + step
+            other = right if step < 0 else left
+            if not 0 <= neighbour < len(side) or other[neighbour] != net:
+                net = None
+                break
+            position = neighbour
+            net = side[position]
+        ends.append(net)
+    if None in ends:
+        return None
+    found = [net for net in ends if net in drains]
+    if len(found) == 1 and set(ends) - set(found) <= body:
+        return found[0]
+    if set(ends) <= body:
+        return "dummy"
+    return None
+
+
+def check_centroid(nets, cellname, rows, body, drains):
+    misses = []
+    labelled = nets.names()
+    for drain in drains:
+        if drain not in labelled:
+            misses.append(f"no label {drain} on any net")
+    labelled |= body
+
+    # Gate pitch and centre of the gate area, dummies included
+    spacings = [b.bbox().center().x - a.bbox().center().x
+                for fingers in rows for a, b in zip(fingers, fingers[1:])]
+    if not spacings or min(spacings) <= 0:
+        raise CheckError(f"{cellname}: no gate pitch found")
+    pitch = min(spacings)
+    levels = sorted({round(sum(gate.bbox().center().y for gate in fingers) / len(fingers))
+                     for fingers in rows if fingers})
+    row_pitch = min((b - a for a, b in zip(levels, levels[1:])), default=pitch)
+    frame = db.Box()
+    for fingers in rows:
+        for gate in fingers:
+            frame += gate.bbox()
+    centre = db.DPoint((frame.left + frame.right) / 2, (frame.bottom + frame.top) / 2)
+
+    # Fingers of each device
+    sums = {drain: [0, 0.0, 0.0, 0] for drain in drains}
+    for number, fingers in enumerate(rows):
+        left = [nets.net("source_drain", beside(gate, "left")) for gate in fingers]
+        right = [nets.net("source_drain", beside(gate, "right")) for gate in fingers]
+        for index, gate in enumerate(fingers):
+            box = gate.bbox()
+            x = (box.left + box.right) / 2
+            y = (box.bottom + box.top) / 2
+            place = f"gate {index} of row {number} at ({x * nets.dbu:.3f}, {y * nets.dbu:.3f})"
+            if not gate.is_box():
+                misses.append(f"{place} is not a rectangle")
+                continue
+            drain = finger_drain(left, right, index, body, drains, labelled)
+            if drain is None:
+                misses.append(f"{place} leads to no one drain and the body")
+            elif drain == "dummy":
+                # A stack whose drain is on no labelled net reads as a dummy
+                # from its strips alone, so its gate must be on the body too.
+                if nets.net("poly", gate) not in body:
+                    misses.append(f"{place} has its strips on the body and its gate off it")
+            else:
+                area = box.area()
+                total = sums[drain]
+                total[0] += area
+                total[1] += area * (x - centre.x)
+                total[2] += area * (y - centre.y)
+                total[3] += 1
+
+    # Centroids
+    # A swap of two neighbouring units moves a centroid by at least a
+    # quarter of a pitch at the largest fold that size picks, so the bound is
+    # a tenth of the gate pitch in x and of the row pitch in y.
+    limits = {"x": pitch * nets.dbu / 10, "y": row_pitch * nets.dbu / 10}
+    for drain in drains:
+        area, moment_x, moment_y, count = sums[drain]
+        if count == 0:
+            misses.append(f"{drain} has no fingers")
+            print(f"{cellname}: {drain} no fingers")
+            continue
+        dx = moment_x / area * nets.dbu
+        dy = moment_y / area * nets.dbu
+        print(f"{cellname}: {drain} {count} gates, centroid {dx:+.3f} um in x and {dy:+.3f} um in y "
+              f"from the centre")
+        for axis, offset in (("x", dx), ("y", dy)):
+            if abs(offset) > limits[axis]:
+                misses.append(f"{drain} centroid {abs(offset):.3f} um from the centre in {axis}, "
+                              f"more than a tenth of a pitch ({limits[axis]:.3f} um)")
+    print(f"{cellname}: centre ({centre.x * nets.dbu:.3f}, {centre.y * nets.dbu:.3f}), "
+          f"gate pitch {pitch * nets.dbu:.3f} um, row pitch {row_pitch * nets.dbu:.3f} um")
     return misses
 
 
@@ -263,6 +393,7 @@ def main(arguments=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--kind", choices=["array", "row"], required=True)
     parser.add_argument("--units", type=int, default=1, help="bipolar devices per array cell")
+    parser.add_argument("--drains", default="A,B,VREF", help="drain nets of the matched devices of a row")
     parser.add_argument("--layermap", help="the kit's KLayout layer properties")
     options = parser.parse_args(arguments)
 
@@ -281,7 +412,7 @@ def main(arguments=None):
         if options.kind == "array":
             misses = check_array(nets, options.cell, options.units)
         else:
-            misses = check_row(nets, options.cell)
+            misses = check_row(nets, options.cell, options.drains.split(","))
     except CheckError as error:
         print(f"structure: FAIL {error}")
         return 2

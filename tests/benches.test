@@ -174,7 +174,7 @@ test bench-line-block {line at tt against two dc operating points at 2.0 and 3.6
     set hand [expr {abs($high - $low) / 1.6 * 1e3}]
     set line [dict get [run_block line 3.3] reg_mv_per_v]
     list [expr {abs($line / $hand - 1) < 0.01}] [format %.3f $hand]
-} -result {1 0.203}
+} -result {1 0.200}
 
 # MN5 keeps its drain 50 mV above saturation at ss, -40 C and 2.0 V, here
 # with the kit's nominal resistors.

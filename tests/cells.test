@@ -27,24 +27,60 @@ test cells-role-centre {the centre of the 5x5 grid is Q1 and a corner is a dummy
     list [mirlaw::array_role 2 2 5 1] [mirlaw::array_role 0 0 5 1] [mirlaw::array_role 4 3 5 1]
 } -result {E1 dummy dummy}
 
-test cells-pair-order {four fingers each: pairs A B VREF VREF B A} -body {
-    mirlaw::pair_order 4
-} -result {A B VREF VREF B A}
+test cells-pair-order {four fingers each: pairs A B VREF VREF B A, one row or one pair to a row} -body {
+    list [mirlaw::mirror_grid 4 1] [mirlaw::mirror_grid 4 6]
+} -result {{{A B VREF VREF B A}} {A B VREF VREF B A}}
 
-test cells-pair-centroid {each device of the row has the same centroid} -body {
-    set order [mirlaw::pair_order 8]
-    set centroids {}
+# Centroid of each drain net over the grid, in pairs across and rows up.
+proc grid_centroids {grid} {
+    set result {}
     foreach net {A B VREF} {
-        set sum 0
+        set x 0.0
+        set y 0.0
         set count 0
-        foreach index [lsearch -all $order $net] {
-            incr sum $index
-            incr count
+        set row 0
+        foreach pairs $grid {
+            foreach column [lsearch -all $pairs $net] {
+                set x [expr {$x + $column}]
+                set y [expr {$y + $row}]
+                incr count
+            }
+            incr row
         }
-        lappend centroids [expr {double($sum) / $count}]
+        lappend result $count [expr {$x / $count}] [expr {$y / $count}]
     }
-    lsort -unique $centroids
-} -result 5.5
+    return $result
+}
+
+test cells-pair-centroid {every finger count and row count: A, B and VREF share the grid's centre in x and y} -body {
+    set checked 0
+    set off {}
+    foreach fingers {4 8 12} {
+        set units [expr {3 * $fingers / 2}]
+        for {set rows 1} {$rows <= $units} {incr rows} {
+            if {$units % $rows != 0} {
+                continue
+            }
+            set grid [mirlaw::mirror_grid $fingers $rows]
+            set per_row [expr {$units / $rows}]
+            set centre [list [expr {($per_row - 1) / 2.0}] [expr {($rows - 1) / 2.0}]]
+            set expected [concat {*}[lrepeat 3 [list [expr {$fingers / 2}] {*}$centre]]]
+            if {[llength $grid] != $rows || [grid_centroids $grid] != $expected} {
+                lappend off "$fingers fingers in $rows rows"
+            }
+            incr checked
+        }
+    }
+    list $checked $off
+} -result {16 {}}
+
+test cells-grid-refused {2 and 6 fingers, and a row count that does not divide the pairs, are refused} -body {
+    set refused {}
+    foreach {fingers rows} {2 1 6 1 6 3 4 4 8 5 12 4 4 0} {
+        lappend refused [catch {mirlaw::mirror_grid $fingers $rows}]
+    }
+    set refused
+} -result {1 1 1 1 1 1 1}
 
 set generated [file join $::root build tests netlist]
 file delete -force $generated
@@ -68,11 +104,34 @@ test cells-array-schematic {bjt_array: 25 separate devices, 16 tied to VSS} -bod
     list [llength $devices] [llength $dummies] [llength [lsearch -all -regexp $devices {m=}]]
 } -result {25 16 0}
 
-test cells-mirror-schematic {mirror: 3 x fingers x segments devices and 2 dummies with all four terminals on VDD} -body {
+test cells-mirror-schematic {mirror: 3 x fingers x segments devices and 2 dummies a row with all four terminals on VDD} -body {
     namespace eval mirlaw {}
     source [file join $::root layout sky130A_sizes.tcl]
-    set expected [expr {3 * [dict get $mirlaw::sizes mirror_fingers] * [dict get $mirlaw::sizes mirror_segments] + 2}]
+    set rows [dict get $mirlaw::sizes mirror_rows]
+    set active [expr {3 * [dict get $mirlaw::sizes mirror_fingers] * [dict get $mirlaw::sizes mirror_segments]}]
     set devices [lsearch -all -inline -glob [lines $generated mirror] X*]
-    set dummies [lsearch -all -inline -regexp $devices {^X\S+ VDD VDD VDD VDD }]
-    list [expr {[llength $devices] == $expected}] [llength $dummies] [llength [lsearch -all -regexp $devices {m=}]]
-} -result {1 2 0}
+    set dummies [lsearch -all -inline -regexp $devices {^XMD_\d+ VDD VDD VDD VDD }]
+    list [expr {[llength $devices] == $active + 2 * $rows}] [expr {[llength $dummies] == 2 * $rows}] \
+        [llength [lsearch -all -regexp $devices {m=}]]
+} -result {1 1 0}
+
+# The area estimate's MOS density is the built mirror's area over its active
+# gate area.
+test cells-mos-density {the kit's MOS density is within 1 % of the built mirror's} -body {
+    namespace eval mirlaw {}
+    source [file join $::root layout sky130A_sizes.tcl]
+    set sizes $mirlaw::sizes
+    set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    set script {import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.cell("mirror").dbbox()
+print(box.width() * box.height())}
+    set area [exec $python -c $script [file join $::root build sky130 mirror.gds]]
+    set gates [expr {3 * [dict get $sizes mirror_fingers] * [dict get $sizes mirror_segments] \
+        * [dict get $sizes mirror_width] * [dict get $sizes mirror_length]}]
+    lappend auto_path [file join $::root lib]
+    package require mirlaw
+    set density [dict get [mirlaw::kit sky130A] block densities mos]
+    expr {abs($area / $gates / $density - 1.0) < 0.01}
+} -result 1

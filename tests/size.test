@@ -9,30 +9,37 @@ file mkdir $scratch
 
 # HAND-SOLVED IDEAL CORE
 # Ideal diodes (Q2 as one diode of area 8), ideal resistors and a mirror of
-# three transconductors on G, held by the same bounded amplifier as the
-# tool's core deck. Its sensitivities are solved by hand below.
+# three transconductors, each driven from G through its own gate source and
+# held by the tool's own bounded amplifier. It takes the sources of a
+# one-segment mirror and is perturbed by the list that size uses, so a
+# source the hand solution below does not know fails its test.
 set ideal {
     is 1e-16 r0 107.6e3 ra 1.1445e6 k 0.89 r3 552.9e3 gm 0.8e-6 vdd 3.3
 }
-proc ideal_core {values} {
+set one_segment {mirror {segments 1 width 20.0}}
+
+proc ideal_core {values design} {
     dict with values {}
+    set parameters [lmap name [mirlaw::core_sources $design] {string cat $name =0}]
     set text ".model dq d is=$is\n"
-    append text ".subckt core vdd vref g voff=0 dq1=0 dmp1=0 dmp2=0 dmp3=0 dr0=0 drat=0 drab=0 drbt=0 drbb=0 dr3=0\n"
+    append text ".subckt core vdd vref g [join $parameters]\n"
     foreach {name node} {1 a 2 b 3 vref} {
-        append text "gm$name vdd $node vdd g {$gm*(1+dmp$name)}\n"
+        append text "vgmp$name g gmp$name {dvt_mp${name}_1*1e-3}\n"
+        append text "gm$name vdd $node vdd gmp$name {$gm*(1+dmp$name)}\n"
     }
     append text "vq1 a e1 {dq1}\nd1 e1 0 dq\nd2 e2 0 dq 8\n"
     append text "r0 b e2 {$r0*(1+dr0)}\n"
     append text "rat a at {[expr {(1 - $k) * $ra}]*(1+drat)}\nrab at 0 {[expr {$k * $ra}]*(1+drab)}\n"
     append text "rbt b bt {[expr {(1 - $k) * $ra}]*(1+drbt)}\nrbb bt 0 {[expr {$k * $ra}]*(1+drbb)}\n"
     append text "r3 vref 0 {$r3*(1+dr3)}\n"
-    set centre [expr {$vdd - 1.4}]
-    append text "voffs at ato {voff*1e-3}\nbamp g 0 v = $centre - 1.4 * tanh(1e3 * (v(ato) - v(bt)) / 1.4)\n.ends\n"
+    append text [mirlaw::core_amplifier $vdd]
+    append text ".ends\n"
     return $text
 }
 
 # Linearised core, per unit of each source (fractions, or volts for the
-# offset and the diode shift); returns VREF's relative change.
+# offset and the diode shift); returns VREF's relative change. A gate
+# source of 1 mV lifts its transconductor's current by gm x 1 mV.
 proc hand_sensitivity {values source step} {
     dict with values {}
     set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
@@ -45,18 +52,23 @@ proc hand_sensitivity {values source step} {
     foreach name {d1 d2 d3 q rho0 rat rab rbt rbb rho3 off} {
         set $name 0.0
     }
-    switch $source {
-        voff {set off [expr {$step * 1e-3}]}
-        dq1 {set q $step}
-        dmp1 {set d1 $step}
-        dmp2 {set d2 $step}
-        dmp3 {set d3 $step}
-        dr0 {set rho0 $step}
-        drat {set rat $step}
-        drab {set rab $step}
-        drbt {set rbt $step}
-        drbb {set rbb $step}
-        dr3 {set rho3 $step}
+    if {[regexp {^dvt_mp([123])_1$} $source -> device]} {
+        set d$device [expr {$step * 1e-3 * $gm / $c}]
+    } else {
+        switch $source {
+            voff {set off [expr {$step * 1e-3}]}
+            dq1 {set q $step}
+            dmp1 {set d1 $step}
+            dmp2 {set d2 $step}
+            dmp3 {set d3 $step}
+            dr0 {set rho0 $step}
+            drat {set rat $step}
+            drab {set rab $step}
+            drbt {set rbt $step}
+            drbb {set rbb $step}
+            dr3 {set rho3 $step}
+            default {error "no hand solution for the source $source"}
+        }
     }
     set rho_a [expr {(1 - $k) * $rat + $k * $rab}]
     set rho_b [expr {(1 - $k) * $rbt + $k * $rbb}]
@@ -70,11 +82,8 @@ proc hand_sensitivity {values source step} {
 }
 
 set sky130 [mirlaw::kit sky130A]
-set perturbations {
-    {voff 1 1} {dq1 -0.25681e-3 1} {dmp1 0.01 1} {dmp2 0.01 1} {dmp3 0.01 1}
-    {dr0 0.01 1} {drat 0.01 1} {drab 0.01 1} {drbt 0.01 1} {drbb 0.01 1} {dr3 0.01 1}
-}
-set tool [mirlaw::sensitivities $sky130 "* ideal core\n.temp 27\n" [ideal_core $ideal] $perturbations $scratch ideal]
+set perturbations [mirlaw::core_perturbations $one_segment]
+set tool [mirlaw::sensitivities $sky130 "* ideal core\n.temp 27\n" [ideal_core $ideal $one_segment] $perturbations $scratch ideal]
 
 foreach perturbation $perturbations {
     lassign $perturbation source step
@@ -88,6 +97,229 @@ foreach perturbation $perturbations {
 test size-sensitivity-sum {the three mirror sensitivities add up to nearly nothing} -body {
     set sum [expr {[dict get $tool sensitivity dmp1] + [dict get $tool sensitivity dmp2] + [dict get $tool sensitivity dmp3]}]
     expr {abs($sum) < 0.05}
+} -result 1
+
+# PERTURBATION LIST
+# The list that size perturbs must hold the amplifier's offset, the IS of
+# Q1, the widths of MP1 to MP3, the lengths of the six core resistors and
+# the gate of every mirror segment, each at its documented step.
+
+proc perturbation_problems {segments} {
+    set list [mirlaw::core_perturbations [dict create mirror [dict create segments $segments width 20.0]]]
+    set expected {voff dq1 dmp1 dmp2 dmp3 dr0 drat drab drbt drbb dr3}
+    foreach device {mp1 mp2 mp3} {
+        for {set index 1} {$index <= $segments} {incr index} {
+            lappend expected dvt_${device}_$index
+        }
+    }
+    set problems {}
+    set names [lmap perturbation $list {lindex $perturbation 0}]
+    if {[lsort $names] ne [lsort $expected]} {
+        lappend problems "sources [lsort $names]"
+    }
+
+    # Steps: 1 mV, IS up 1 % (VT ln 1.01 at 27 C), 1 %
+    set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    foreach perturbation $list {
+        lassign $perturbation name step unit
+        switch -glob $name {
+            voff - dvt_* {set wanted 1.0}
+            dq1 {set wanted [expr {-$vt * log(1.01)}]}
+            default {set wanted 0.01}
+        }
+        if {![string is double -strict $step] || abs($step / $wanted - 1) > 0.005 || $unit != 1} {
+            lappend problems "$name $step $unit"
+        }
+    }
+    return $problems
+}
+
+# A child interpreter with a command limit, so that a procedure that loops
+# forever on a bad input fails the test instead of hanging the suite.
+proc limited {script} {
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $::root lib]]
+    $child eval {package require mirlaw}
+    interp limit $child commands -value [expr {[$child eval info cmdcount] + 100000}]
+    set status [catch {$child eval $script} message]
+    interp delete $child
+    if {[string match "*limit exceeded*" $message]} {
+        return hung
+    }
+    return $status
+}
+
+test size-perturbations-cover {the list covers every source of a one- and a four-segment mirror at its step} -body {
+    list [perturbation_problems 1] [perturbation_problems 4]
+} -result {{} {}}
+
+test size-perturbations-no-segments {a mirror of no segments has no perturbation list} -body {
+    limited {mirlaw::core_perturbations {mirror {segments 0 width 20.0}}}
+} -result 1
+
+test size-perturbations-garbled {a missing or garbled segment count fails} -body {
+    list [limited {mirlaw::core_perturbations {mirror {width 20.0}}}] \
+        [limited {mirlaw::core_perturbations {mirror {segments two width 20.0}}}]
+} -result {1 1}
+
+# BOUNDED AMPLIFIER
+# The tool's amplifier at 3.3 and 2.0 V, swept 20 mV either side of zero
+# input: vdd - 2.5 V at zero, within 1 mV of its rails vdd and vdd - 5 V at
+# the ends without passing them, and a 1 mV offset moves the zero to 1 mV.
+# A second sweep in 1 uV steps gives 2.5 tanh(0.04) = 0.09995 V lower at
+# 1 uV (a gain of 1e5 falling as AT rises).
+
+proc amplifier_problems {} {
+    global sky130 scratch
+    set deck "* core amplifier\nvin in 0 0.6\nvbt bt 0 0.6\n"
+    foreach vdd {3.3 2.0} {
+        set name amp[string map {. {}} $vdd]
+        append deck ".subckt $name at bt g voff=0\n[mirlaw::core_amplifier $vdd].ends\n"
+        append deck "x$name in bt g$name $name\nxoff$name in bt goff$name $name voff=1\n"
+    }
+    append deck ".control\nset num_threads=1\ndc vin 0.58 0.62 1m\n"
+    foreach vdd {3.3 2.0} {
+        set name amp[string map {. {}} $vdd]
+        foreach {label expression} [list low g$name\[0\] zero g$name\[20\] high g$name\[40\] \
+                offset goff$name\[21\] most "vecmax(g$name)" least "vecmin(g$name)"] {
+            append deck "let ${name}_$label = $expression\necho mirlaw $vdd $label \$&${name}_$label\n"
+        }
+    }
+    append deck "dc vin 0.59998 0.60002 1u\n"
+    foreach vdd {3.3 2.0} {
+        set name amp[string map {. {}} $vdd]
+        append deck "let ${name}_up = g$name\[21\]\necho mirlaw $vdd up \$&${name}_up\n"
+    }
+    append deck "quit\n.endc\n.end\n"
+    set lines [dict get [mirlaw::run_decks $sky130 [file join $scratch amplifier] [dict create amplifier $deck]] amplifier]
+
+    set values [dict create]
+    foreach line $lines {
+        if {[regexp {^mirlaw (\S+) (\w+) (\S+)$} $line -> vdd label value]} {
+            dict set values $vdd $label $value
+        }
+    }
+    set problems {}
+    foreach vdd {3.3 2.0} {
+        if {![dict exists $values $vdd]} {
+            lappend problems "no output at $vdd V"
+            continue
+        }
+        dict with values $vdd {}
+        set centre [expr {$vdd - 2.5}]
+        set top $vdd
+        set bottom [expr {$vdd - 5.0}]
+        foreach {check label} [list \
+                {abs($zero - $centre) < 1e-3} zero \
+                {abs($up - ($centre - 2.5 * tanh(0.04))) < 1e-4} gain \
+                {abs($offset - $centre) < 1e-3} offset \
+                {$low > $top - 1e-3 && $most <= $top + 1e-6} top \
+                {$high < $bottom + 1e-3 && $least >= $bottom - 1e-6} bottom] {
+            if {![expr $check]} {
+                lappend problems "$label at $vdd V"
+            }
+        }
+    }
+    return $problems
+}
+
+test size-amplifier-bounds {the core deck's amplifier holds its centre, sign, offset and rails} -body {
+    amplifier_problems
+} -result {}
+
+test size-amplifier-garbled {the amplifier needs a supply in volts} -body {
+    list [catch {mirlaw::core_amplifier 3.3V}] [catch {mirlaw::core_amplifier}]
+} -result {1 1}
+
+# CORE WITH KIT DEVICES
+# The committed resistors with a two-segment mirror of 20 um at tt. Hand
+# figures: VREF is the design's 0.6 V, Q1 and Q2 at equal currents sit
+# VT ln 8 = 53.8 mV apart, and the branch carries half the spec's 0.8 uA as
+# PTAT current plus VBE over RA (RA / R0 taken from the resistor squares).
+# VREF is MP3's current in R3, so its sensitivity to R3 and to MP3's width
+# is +1; equal steps of the three widths, or of the six resistors, leave
+# the current and VREF nearly where they were.
+
+proc committed_resistors {} {
+    set resistors [dict create]
+    foreach line [split [mirlaw::read_file [file join $::root xschem banba.sch]] \n] {
+        if {[regexp {name=XR(0|AT|AB|BT|BB|3) W_sky130=(\S+) L_sky130=(\S+)} $line -> name width length]} {
+            dict set resistors r[string tolower $name] [dict create width $width length $length]
+        }
+    }
+    return $resistors
+}
+
+set kit_design [dict create mirror {segments 2 width 20.0} units 1 resistors [committed_resistors]]
+
+test size-kit-core-point {the core with kit devices against the hand figures} -body {
+    set deck "[mirlaw::core_header $sky130][mirlaw::core_subckt $sky130 $kit_design]"
+    append deck "vdd vdd 0 [dict get $sky130 supply]\nxcore vdd vref g core\n.nodeset v(g)=[expr {[dict get $sky130 supply] - 1.4}]\n"
+    append deck ".control\nset num_threads=1\nop\necho mirlaw \$&v(vref) \$&i(v.xcore.vs3) \$&v(xcore.a) \$&v(xcore.e2)\nquit\n.endc\n.end\n"
+    set lines [dict get [mirlaw::run_decks $sky130 [file join $scratch kit] [dict create point $deck]] point]
+    if {![regexp {mirlaw (\S+) (\S+) (\S+) (\S+)} [lsearch -inline $lines "mirlaw *"] -> vref branch a e2]} {
+        error "the kit core deck printed no values"
+    }
+    set spec [mirlaw::read_spec [file join $::root spec banba.tcl] sky130A]
+    set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set dw [dict get $sky130 block resistor_dw]
+    foreach name {r0 rat rab} {
+        set squares($name) [expr {[dict get $kit_design resistors $name length] / ([dict get $kit_design resistors $name width] - $dw)}]
+    }
+    set ratio [expr {($squares(rat) + $squares(rab)) / $squares(r0)}]
+    set hand_branch [expr {[dict get $spec branch_current] / 2.0 * (1 + $a / ($ratio * $vt * log(8)))}]
+    set problems {}
+    if {abs($vref / [dict get $spec vref] - 1) > 0.02} {
+        lappend problems "VREF $vref V"
+    }
+    if {abs(($a - $e2) / ($vt * log(8)) - 1) > 0.02} {
+        lappend problems "Q1 and Q2 apart by [format %.2f [expr {($a - $e2) * 1e3}]] mV"
+    }
+    if {abs($branch / $hand_branch - 1) > 0.05} {
+        lappend problems "branch $branch A against $hand_branch A"
+    }
+    set problems
+} -result {}
+
+test size-kit-core-sensitivities {every source of the real list moves VREF with the right sign and size} -body {
+    set list [mirlaw::core_perturbations $kit_design]
+    set core [mirlaw::sensitivities $sky130 [mirlaw::core_header $sky130] [mirlaw::core_subckt $sky130 $kit_design] \
+        $list [file join $scratch kit] sensitivities]
+    set s [dict get $core sensitivity]
+    set problems {}
+    foreach perturbation $list {
+        set name [lindex $perturbation 0]
+        if {abs([dict get $s $name]) < 1e-3} {
+            lappend problems "$name does not move VREF"
+        }
+        if {[regexp {^dvt_(mp[123])_} $name -> device]
+                && [dict get $s $name] * [dict get $s d$device] <= 0} {
+            lappend problems "$name against d$device"
+        }
+    }
+    foreach name {dr3 dmp3} {
+        if {abs([dict get $s $name] - 1) > 0.02} {
+            lappend problems "$name [dict get $s $name]"
+        }
+    }
+    if {[dict get $s voff] >= 0} {
+        lappend problems "voff [dict get $s voff]"
+    }
+    set widths [expr {[dict get $s dmp1] + [dict get $s dmp2] + [dict get $s dmp3]}]
+    set resistors 0.0
+    foreach name {dr0 drat drab drbt drbb dr3} {
+        set resistors [expr {$resistors + [dict get $s $name]}]
+    }
+    if {abs($widths) > 0.05 || abs($resistors) > 0.05} {
+        lappend problems "sums $widths and $resistors"
+    }
+    set problems
+} -result {}
+
+test size-kit-core-missing-resistor {a design without R3 has no core deck} -body {
+    set design $kit_design
+    dict unset design resistors r3
+    catch {mirlaw::core_subckt $sky130 $design}
 } -result 1
 
 # LAW-OF-AREA SPLIT
@@ -265,6 +497,31 @@ test headroom-base {every rule holds at the base point} -body {
 test headroom-mirror-stack {the mirror stack just past and just inside its bound} -body {
     list [rule_margin mirror_stack {g 0.249}] [rule_margin mirror_stack {g 0.251}]
 } -result {-1.0 1.0}
+
+# With 100 mV on RS5 and 200 mV of VDSAT on MN5, G at 0.45 V puts the stack
+# exactly at 2.0 V. A sum that left out either drop, or counted one twice,
+# would be 100 or 200 mV off, so each term is moved in turn to 1 mV past
+# and 1 mV inside the bound, and last at a 3.3 V supply.
+set drops {g 0.45 s5 0.10 vdsat_mn5 0.20}
+
+test headroom-mirror-stack-drops {each term of the mirror stack just past and just inside its bound} -body {
+    lmap change {{g 0.449} {g 0.451} {s5 0.101} {s5 0.099} {vdsat_mn5 0.201} {vdsat_mn5 0.199} {vdd 3.3 g 0.449}} {
+        rule_margin mirror_stack [dict merge $drops $change]
+    }
+} -result {-1.0 1.0 -1.0 1.0 -1.0 1.0 -1.0}
+
+test headroom-mirror-stack-points {a stack 1 mV past its bound at one of two points fails, in either order} -body {
+    set past [dict create margins [mirlaw::headroom_margins [dict merge $point $drops {g 0.449}]]]
+    set inside [dict create margins [mirlaw::headroom_margins [dict merge $point $drops {g 0.451}]]]
+    list [join [mirlaw::headroom_broken [dict create low $past high $inside]] ", "] \
+        [join [mirlaw::headroom_broken [dict create high $inside low $past]] ", "] \
+        [join [mirlaw::headroom_broken [dict create low $inside high $inside]] ", "]
+} -result {{mirror_stack at low (-1 mV)} {mirror_stack at low (-1 mV)} {}}
+
+test headroom-mirror-stack-garbled {a point without RS5's drop, or with an unreadable one, fails} -body {
+    list [catch {mirlaw::headroom_margins [dict remove [dict merge $point $drops] s5]}] \
+        [catch {mirlaw::headroom_margins [dict merge $point $drops {s5 0.1o}]}]
+} -result {1 1}
 
 # k VBE 0.70 + VSG 0.95 + VSD(sat) + 0.05 against 2.0 V
 test headroom-input-stack {the input stack just past and just inside its bound} -body {
@@ -446,9 +703,9 @@ test area-hand {the area estimate against a hand sum} -body {
     set area [mirlaw::area_estimate $kit $design]
     set startup [expr {3 * 0.42 * 20 + 2 * 1 + 1 * 1 + 2 * 1 + 2 * 1}]
     set gate [expr {600 + 80 + 400 + 400 + (40 + 40 + 40 + 16 + 16) + $startup}]
-    set hand [expr {(2.93 * $gate + (5 * 7.10) ** 2 + 1500.0) * 1.15}]
+    set hand [expr {(3.15 * $gate + (5 * 7.10) ** 2 + 1500.0) * 1.15}]
     list [format %.1f [dict get $area total]] [format %.1f $hand] [dict get $area capacitor_over]
-} -result {8781.8 8781.8 1}
+} -result {9202.9 9202.9 1}
 
 test size-fails-unwritten {a budget that cannot be met fails and writes nothing} -body {
     set path [file join $scratch tight.tcl]

@@ -28,7 +28,7 @@ test structure-array-complete {a complete 5x5 array passes} -body {
     verdict [structure array bjt_array array_complete.gds]
 } -result {pass {structure: PASS bjt_array}}
 
-test structure-row-complete {a row with both end dummies passes} -body {
+test structure-row-complete {the built mirror, every row with both end dummies, passes} -body {
     verdict [structure row mirror row_complete.gds]
 } -result {pass {structure: PASS mirror}}
 
@@ -65,6 +65,78 @@ test structure-row-left {a row whose left end is an active finger fails} -body {
 test structure-row-right {a row whose right end is an active finger fails} -body {
     lassign [structure row mirror row_right_active.gds] code output
     list $code [regexp {left dummy, right active} $output] [regexp {no dummy at its right end} $output]
+} -result {1 1 1}
+
+# CENTROID OF THE MIRROR
+
+# Offsets of the three centroids from the centre, in gate pitches.
+proc offsets {output {digits 2}} {
+    regexp {gate pitch (\S+) um} $output -> pitch
+    set result {}
+    foreach drain {A B VREF} {
+        if {[regexp "\n\\S+: $drain \\d+ gates, centroid (\\S+) um in x and (\\S+) um in y" $output -> dx dy]} {
+            lappend result $drain [format %.${digits}f [expr {$dx / $pitch}]] [format %.${digits}f [expr {$dy / $pitch}]]
+        } else {
+            lappend result $drain none
+        }
+    }
+    return $result
+}
+
+test structure-centroid-built {the built mirror has one centroid for A, B and VREF in x and y} -body {
+    lassign [structure row mirror row_complete.gds] code output
+    list $code [offsets $output]
+} -result {0 {A 0.00 0.00 B 0.00 0.00 VREF 0.00 0.00}}
+
+test structure-centroid-row {a drawn row A B VREF VREF B A passes} -body {
+    lassign [structure row mirror row_centroid.gds] code output
+    list $code [offsets $output] [lindex [split $output \n] end]
+} -result {0 {A 0.00 0.00 B 0.00 0.00 VREF 0.00 0.00} {structure: PASS mirror}}
+
+# Four segments to a finger, so a pair is 8 gate pitches wide. In A B VREF,
+# A and VREF sit one pair from the centre.
+test structure-centroid-abc {a row of one pair per device, A B VREF, fails} -body {
+    lassign [structure row mirror row_abc.gds] code output
+    list $code [offsets $output] [regexp {A centroid \S+ um from the centre in x, more than a tenth of a pitch} $output] \
+        [regexp {VREF centroid \S+ um from the centre in x} $output] [regexp {B centroid} $output]
+} -result {1 {A -8.00 0.00 B 0.00 0.00 VREF 8.00 0.00} 1 1 0}
+
+# Swapping the two end pairs moves A and B by half a pair each.
+test structure-centroid-swap-left {B A VREF VREF B A, two pairs swapped at the left end, fails} -body {
+    lassign [structure row mirror row_swap_left.gds] code output
+    list $code [offsets $output] [regexp {A centroid \S+ um from the centre in x} $output] \
+        [regexp {B centroid \S+ um from the centre in x} $output] [regexp {VREF centroid} $output]
+} -result {1 {A 4.00 0.00 B -4.00 0.00 VREF 0.00 0.00} 1 1 0}
+
+test structure-centroid-swap-right {A B VREF VREF A B, two pairs swapped at the right end, fails} -body {
+    lassign [structure row mirror row_swap_right.gds] code output
+    list $code [offsets $output] [regexp {A centroid \S+ um from the centre in x} $output] \
+        [regexp {B centroid \S+ um from the centre in x} $output] [regexp {VREF centroid} $output]
+} -result {1 {A -4.00 0.00 B 4.00 0.00 VREF 0.00 0.00} 1 1 0}
+
+# The bound is a tenth of the gate pitch. The drawn cases sit just inside and
+# just outside it.
+test structure-centroid-bound-inside {A's centroid 0.095 gate pitches off passes} -body {
+    lassign [structure row mirror row_wider_inside.gds] code output
+    set offset [lindex [offsets $output 3] 1]
+    list $code [expr {$offset < -0.09 && $offset > -0.1}]
+} -result {0 1}
+
+test structure-centroid-bound-outside {A's centroid 0.106 gate pitches off fails} -body {
+    lassign [structure row mirror row_wider_outside.gds] code output
+    set offset [lindex [offsets $output 3] 1]
+    list $code [expr {$offset < -0.1 && $offset > -0.11}] \
+        [regexp {A centroid \S+ um from the centre in x, more than a tenth of a pitch} $output]
+} -result {1 1 1}
+
+test structure-centroid-no-fingers {a row whose VREF bus reaches no finger fails} -body {
+    lassign [structure row mirror row_no_fingers.gds] code output
+    list $code [regexp {VREF has no fingers} $output]
+} -result {1 1}
+
+test structure-centroid-label-missing {the built mirror without its VREF label fails} -body {
+    lassign [structure row mirror row_label_missing.gds] code output
+    list $code [regexp {no label VREF on any net} $output] [regexp {VREF has no fingers} $output]
 } -result {1 1 1}
 
 test structure-missing-file {a missing layout fails} -body {

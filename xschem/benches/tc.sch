@@ -34,8 +34,12 @@ optran 0 1 1 1e-12 1e-11 0
 option gmin=1e-15
 op
 let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1) + (v(vref) lt 0.3) + (v(vref) gt 0.8999999999999999)
-optran 1 1 1 1e-12 1e-11 0
-option gmin=1e-12
+if out > 0
+option gmin=1e-12 gminsteps=0
+op
+let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1) + (v(vref) lt 0.3) + (v(vref) gt 0.8999999999999999)
+end
+option gmin=1e-12 gminsteps=10
 end
 if out > 0
 let bad = bad + 1

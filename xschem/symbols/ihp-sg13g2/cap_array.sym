@@ -6,14 +6,11 @@ template="name=X1"}
 V {}
 S {}
 E {}
-L 4 -20 -40 20 -40 {}
-L 4 20 -40 20 40 {}
-L 4 20 40 -20 40 {}
-L 4 -20 40 -20 -40 {}
-L 7 40 -20 20 -20 {}
-B 5 37.5 -22.5 42.5 -17.5 {name=p dir=inout}
-T {p} 5 -32 0 0 0.2 0.2 {}
-L 7 40 20 20 20 {}
-B 5 37.5 17.5 42.5 22.5 {name=n dir=inout}
-T {n} 5 8 0 0 0.2 0.2 {}
-T {@name} -18 -56 0 0 0.25 0.25 {}
+L 4 0 -30 0 -5 {}
+L 4 -15 -5 15 -5 {}
+L 4 -15 5 15 5 {}
+L 4 0 5 0 30 {}
+T {array} 18 -6 0 0 0.15 0.15 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=n dir=inout}
+T {@name} -30 -50 0 0 0.2 0.2 {}

@@ -6,20 +6,21 @@ template="name=X1 W_sky130=1 W_sg13g2=1u"}
 V {}
 S {}
 E {}
-L 4 -20 -40 20 -40 {}
-L 4 20 -40 20 40 {}
-L 4 20 40 -20 40 {}
-L 4 -20 40 -20 -40 {}
-L 7 40 -20 20 -20 {}
-B 5 37.5 -22.5 42.5 -17.5 {name=d dir=inout}
-T {d} 5 -32 0 0 0.2 0.2 {}
-L 7 -40 0 -20 0 {}
-B 5 -42.5 -2.5 -37.5 2.5 {name=g dir=inout}
-T {g} -17 -12 0 0 0.2 0.2 {}
-L 7 40 20 20 20 {}
-B 5 37.5 17.5 42.5 22.5 {name=s dir=inout}
-T {s} 5 8 0 0 0.2 0.2 {}
-L 7 40 0 20 0 {}
-B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
-T {b} 5 -12 0 0 0.2 0.2 {}
-T {@name} -18 -56 0 0 0.25 0.25 {}
+L 4 -20 0 -10 0 {}
+L 4 -10 -15 -10 15 {}
+L 4 0 -20 0 20 {}
+L 4 0 -20 20 -20 {}
+L 4 20 -30 20 -20 {}
+L 4 0 20 20 20 {}
+L 4 20 20 20 30 {}
+L 4 0 0 20 0 {}
+L 4 3 -20 3 20 {}
+T {stack} -30 18 0 0 0.15 0.15 {}
+L 4 8 -24 2 -20 {}
+L 4 8 -16 2 -20 {}
+A 4 -13 0 3 0 360 {}
+B 5 17.5 27.5 22.5 32.5 {name=d dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=inout}
+B 5 17.5 -32.5 22.5 -27.5 {name=s dir=inout}
+B 5 17.5 -2.5 22.5 2.5 {name=b dir=inout}
+T {@name} -30 -50 0 0 0.2 0.2 {}

@@ -6,17 +6,19 @@ template="name=X1"}
 V {}
 S {}
 E {}
-L 4 -20 -40 20 -40 {}
-L 4 20 -40 20 40 {}
-L 4 20 40 -20 40 {}
-L 4 -20 40 -20 -40 {}
-L 7 -40 -20 -20 -20 {}
-B 5 -42.5 -22.5 -37.5 -17.5 {name=E1 dir=inout}
-T {E1} -17 -32 0 0 0.2 0.2 {}
-L 7 -40 0 -20 0 {}
-B 5 -42.5 -2.5 -37.5 2.5 {name=E2 dir=inout}
-T {E2} -17 -12 0 0 0.2 0.2 {}
-L 7 -40 20 -20 20 {}
-B 5 -42.5 17.5 -37.5 22.5 {name=VSS dir=inout}
-T {VSS} -17 8 0 0 0.2 0.2 {}
-T {@name} -18 -56 0 0 0.25 0.25 {}
+L 4 -50 -40 50 -40 {}
+L 4 50 -40 50 40 {}
+L 4 50 40 -50 40 {}
+L 4 -50 40 -50 -40 {}
+L 4 -20 -60 -20 -40 {}
+L 4 20 -60 20 -40 {}
+L 4 0 40 0 60 {}
+T {Q1 : Q2} -35 -25 0 0 0.2 0.2 {}
+T {1 : 8} -20 0 0 0 0.2 0.2 {}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=E1 dir=inout}
+T {E1} -16 -74 0 0 0.15 0.15 {}
+B 5 17.5 -62.5 22.5 -57.5 {name=E2 dir=inout}
+T {E2} 24 -74 0 0 0.15 0.15 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {VSS} 4 46 0 0 0.15 0.15 {}
+T {@name} -30 -80 0 0 0.2 0.2 {}

@@ -8,7 +8,13 @@ mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of ar
 
     bin/mirlaw characterize -kit sky130A -dev pfet_g5v0d10v5 -currents {1n 10n 100n 1u 10u} -areas {1 4 16}
 
-For each area a unit pair is simulated under the kit's mismatch models, as a mirror (dI/I at equal gate or base voltage) and as an offset pair (dV at equal current). A MOS or resistor unit keeps its W/L as it grows, and a bipolar unit of area n is n separate devices. The fit at each current is sigma = A / sqrt(WL) through the origin, with the free-intercept line and the residual beside it. Options `-samples` (default 200) and `-seed` (default 1) fix the run, and `-out` writes the table elsewhere than `tables/<kit>/<dev>.tcl`. Before it writes a table, the command reruns its self-test against the reference thesis. `make tables` regenerates every committed table, and the kits and devices are listed in `kits/`.
+For each area a unit pair is simulated under the kit's mismatch models, as a mirror (dI/I at equal gate or base voltage) and as an offset pair (dV at equal current). A MOS or resistor unit keeps its W/L as it grows, and a bipolar unit of area n is n separate devices. The fit at each current is sigma = A / sqrt(WL) through the origin, with the free-intercept line and the residual beside it. Options `-samples` (default 200) and `-seed` (default 1) fix the run, and `-out` writes the table elsewhere than `tables/<kit>/<dev>.tcl`. Without `-currents` or `-areas` the device's own lists in `kits/` are used.
+
+A list can be typed in braces as above, or quoted as one word (`-currents "1n 10n 100n 1u 10u"`). Each table begins with the command that wrote it, quoted for bash, so that line can be pasted to repeat the run.
+
+Every option is checked before anything runs. A current must be a positive SPICE number (such as 10n) and appear once, at least two areas are needed, each a positive number and a whole device count for a bipolar unit, and `-samples` must be an integer of at least 2. The command then runs its self-test against the reference thesis, before any simulation, so a broken fit stops it at once.
+
+`make tables` reruns characterize for every committed table at 200 samples.
 
 | Table field | Unit |
 |---|---|
@@ -55,9 +61,9 @@ The headroom rules hold at every point. A rule just past its bound stops `size`.
 | VDS - VDSAT of the start-up's sense and hysteresis copies at the trip point | at least 50 mV |
 | MN5's VDS and the tail's VSD | at least 150 mV |
 
-`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes nothing. The committed files are held equal to a fresh run by the test `size-regenerates`.
+`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/`. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`.
 
-The block has one topology for both kits (`xschem/banba.sch`, typed out by `xschem/banba_sch.tcl`). Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and the symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`) read only their own kit's pair. The kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
+The block has one topology for both kits, drawn by hand in `xschem/banba.sch` with the bias, the error amplifier and the core from left to right and the start-up below. Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and `size` rewrites only the attributes of its kit, never the drawing. The symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`, with the supply marks `xschem/supply_vdd.sym` and `xschem/supply_vss.sym`) read only their own kit's pair, and the kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
 ## Benches
 
@@ -74,7 +80,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 
 The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
 
-Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V, and VREF within half and one and a half times its design value. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again with gmin stepping down to 1e-15, and a point that stays outside gives no figure and ends the run with status 1. ngspice's last resort, a transient that it reports as the operating point, is cut to 10 ps so that it fails with an error, because at its default of 10 us it ended on states that were no operating point but lay inside the rails. The node guesses of `tc` follow the temperature and those of `line` follow the supply, and every bench runs at a reltol of 1e-5. The runs behind this are in `doc/design_review.rst` (finding 20).
+Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V, and VREF within half and one and a half times its design value. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again with gmin stepping down to 1e-15, then by source stepping alone, and a point that stays outside gives no figure and ends the run with status 1. signoff runs ngspice under the kit's `hsa` compatibility mode, in which gmin stepping once ended on a false point (B at 3.19 V at ss_cold_2v0_rlow and 2.2 V) that source stepping did not. The line bench starts each point by gmin stepping rather than plain Newton, because a Newton start overflowed a resistor body at fs_cold_3v6_rhigh and 2.1 V, which ngspice reports as an error. The other benches start by plain Newton, which tc needs. ngspice's last resort, a transient that it reports as the operating point, is cut to 10 ps so that it fails with an error, because at its default of 10 us it ended on states that were no operating point but lay inside the rails. The node guesses of `tc` follow the temperature and those of `line` follow the supply, and every bench runs at a reltol of 1e-5. The runs behind this are in `doc/design_review.rst` (finding 20).
 
 The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
 
@@ -93,7 +99,7 @@ and its last line decides. Only `SIGNOFF PASS` is signed off. While items remain
 | Cell | Ports | Contents |
 |---|---|---|
 | `bjt_array` | E1 E2 VSS | 3x3 common-centroid block of `sky130_fd_pr__pnp_05v5_W3p40L3p40`, Q1 in the centre and Q2 in the eight cells around it, a ring of 16 dummies with every terminal on VSS, inside a closed p-tap guard ring |
-| `mirror` | G A B VREF VDD | MP1, MP2 and MP3 (`sky130_fd_pr__pfet_g5v0d10v5`) interdigitated in one row as A B VREF VREF B A pairs of fingers, with a dummy at each end whose four terminals are on VDD, in one n-well inside its own tap ring |
+| `mirror` | G A B VREF VDD | MP1, MP2 and MP3 (`sky130_fd_pr__pfet_g5v0d10v5`) as drain-sharing pairs of fingers in the palindromic order A B VREF VREF B A, filled row by row into rows stacked in one n-well inside one tap ring, so the three devices share one centroid in x and in y. Every row has a dummy at each end whose four terminals are on VDD and a VDD rail on an n-tap joined to the ring. Metal 3 lines beside the ring join the gate straps and each drain bus across the rows |
 
 The sizes come from `mirlaw size` through `layout/sky130A_sizes.tcl`.
 
@@ -104,11 +110,11 @@ The sizes come from `mirlaw size` through `layout/sky130A_sizes.tcl`.
 | `layout/cells.tcl` | Magic procedures for both kits that place the kit's generated devices and draw rings, wiring and ports |
 | `layout/sky130A.tcl` | SKY130 layout facts and provisional sizes |
 | `netlist/cells.tcl` | generator of the cell schematics in `netlist/sky130A/` |
-| `rules/structure.py` | KLayout check of dummies, active cells, guard ring and row ends |
+| `rules/structure.py` | KLayout check of dummies, active cells, guard ring and row ends, and of the mirror's centroid (each device's centroid of gate area within a tenth of the gate pitch of the centre in x, and a tenth of the row pitch in y) |
 | `bin/mirlaw`, `lib/`, `kits/` | the tool, its Tcl package and the kit facts |
 | `tables/` | coefficient tables written by `mirlaw characterize` |
 | `spec/banba.tcl` | design targets per kit |
-| `xschem/` | the block's schematic, per-kit symbols and xschemrc, the benches and their generator |
+| `xschem/` | the block's schematic, per-kit symbols, their generator and xschemrc, the benches and their generator |
 | `lib/benches.tcl`, `lib/loop.tcl` | the benches' control code and the loop probe |
 | `netlist/<kit>/` | per-kit cell netlists (`bjt_array`, `mirror`, `pstack`, `nstack` for the first-stage load, `cap_array` for C_X) typed out by `netlist/cells.tcl` |
 | `tools/` | the short-run comparison, the Monte Carlo benchmark and the ladder plots |
