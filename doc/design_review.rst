@@ -129,7 +129,7 @@ Findings
      - MPD shares the mirror's VSG and so its gm/ID. At the G-pole rule's 8.1 /V and r = 0.25 the RS5 drop is 0.44 V, and the first headroom rule sums to 2.05 V at ss_cold, over the 2.0 V supply.
      - high
      - The first headroom rule computes the RS5 drop at every point from the r that ``size`` chose and MPD's gm/ID there. ``size`` trades r, C_X and the mirror form under it, and r = 0.2 to 0.3 is no longer asked for where the loop bench shows the margin.
-     - In part. ``size`` evaluates the first rule at 15 points with the devices it chose (a point deck per point, with the core's current at that point), and the RS5 drop is that of the chosen RS5 at each point's current. Tests: ``headroom-mirror-stack`` (1 mV past the bound fails, 1 mV inside passes), ``headroom-mn5-vds``, ``headroom-against-block`` (the point deck's MN5 VDS at ss_cold against the ``dc`` bench on the block, within 10 %), ``headroom-rows-schematic`` (MN5's VDS at least 150 mV at every corner of the lock on the schematic) and ``mn5-headroom-ss-cold``, which now passes. The ``loop`` bench gives 51.9 to 69.2 degrees at every corner. Not built yet: the phase_margin row after extraction.
+     - In part. ``size`` evaluates the first rule at 15 points with the devices it chose (a point deck per point, with the core's current at that point), and the RS5 drop is that of the chosen RS5 at each point's current. Tests: ``headroom-mirror-stack`` (1 mV past the bound fails, 1 mV inside passes), ``headroom-mn5-vds``, ``headroom-against-block`` (the point deck's MN5 VDS at ss_cold against the ``dc`` bench on the block, within 10 %), ``headroom-rows-schematic`` (MN5's VDS at least 150 mV at every corner of the lock on the schematic) and ``mn5-headroom-ss-cold``, which now passes. The ``loop`` bench gives 51.8 to 69.0 degrees at every corner. Not built yet: the phase_margin row after extraction.
    * - 19
      - A start-up pull-down limited for a 1.0 V peak is too slow at ss_cold
      - With MPD at a quarter of the mirror, a 1.0 V peak caps the pull-down at 0.42 uA, G must fall about 1.33 V before release (61 us on 19 pF), and the G pole adds about 32 us, so the best case is 87 to 91 us.
@@ -147,7 +147,7 @@ Findings
      - The tc sweep at ss_cold_2v0_rlow ends at ss, 2.0 V, 125 C with low resistors, and the line sweep at ss_hot passes through ss, 2.0 V, 125 C with high resistors, where the mirror's VSG is largest.
      - medium
      - ``size`` holds the headroom rules at both ends of the temperature sweep and at 2.0 V for every corner of the lock.
-     - ``size`` holds every rule at each corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V (15 points). Tests: ``lock-corners``, ``lock-points``, ``lock-garbled``, ``lock-missing``, ``lock-passives``, and the headroom tests of finding 18. On the resized schematic, ``tc`` reads 16.2 to 20.3 ppm/C and ``line`` 0.18 to 0.25 mV/V at all nine corners. The binding point is sf, -40 C, 2.0 V with low resistors, a sweep end that is no corner of the lock: there the tail's VSD keeps 164 mV against 150 mV.
+     - ``size`` holds every rule at each corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V (15 points). Tests: ``lock-corners``, ``lock-points``, ``lock-garbled``, ``lock-missing``, ``lock-passives``, and the headroom tests of finding 18. On the resized schematic, ``tc`` reads 15.4 to 19.5 ppm/C and ``line`` 0.18 to 0.25 mV/V at all nine corners. The binding point is sf, -40 C, 2.0 V with low resistors, a sweep end that is no corner of the lock: there the tail's VSD keeps 167 mV against 150 mV.
    * - 22
      - The saturation rule rejects devices that are in triode by design
      - In a four-segment stack only the drain-side segment is saturated, and a released sense copy runs at 1.43 times the sink until it leaves saturation, so the rule as first written rejects every stacked mirror and every working start-up.
@@ -159,9 +159,9 @@ Findings
      - A point that met every headroom rule did so by cutting RS5 from 365 to 20 um, which added 14 to 21 dB of loop gain and left 3.9 degrees at tt and -6.7 degrees at ff_cold.
      - high
      - The pair's tail current is a lever of its own: a smaller tail lowers the first stage's gm and the unity-gain frequency without taking MN5's headroom. The start-up must then charge X.
-     - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 13 pF in eight units, and the ``loop`` bench reads 51.9 to 69.2 degrees. The ``dc`` bench prints MN5's VDS (271 mV at least) and the tail's VSD (203 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
+     - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 13 pF in eight units, and the ``loop`` bench reads 51.8 to 69.0 degrees. The ``dc`` bench prints MN5's VDS (298 mV at least) and the tail's VSD (206 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
 
-The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff sim signoff/banba_sky130.toml BENCH --schematic`` for each bench at commit 3346b64, and those of ``line`` in 100 mV steps from the same command at commit bd5cc37. The sizes come from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at commit 3346b64.
+The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff run signoff/banba_sky130.toml`` at commit 4fc42fe, and the sizes and headroom margins from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at the same commit.
 
 Cases from a second review
 ==========================
@@ -186,7 +186,7 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 271 to 2077 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
+     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 298 to 2103 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.
