@@ -6,7 +6,7 @@ The design document (Banba reference and the mirlaw sizing tool) was reviewed be
 
 The numbering, failing cases and severities are those of the design review (Design review of the plan). The fixes are in the design document itself.
 
-Four build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py``, the tests of ``mirlaw characterize`` and ``mirlaw size``, and the tests of the benches. The ``dc``, ``tc``, ``line``, ``loop``, ``psrr`` and ``noise`` benches hold the SKY130 schematic of the block to its rows at the nine corners of the lock. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped`` and ``fit_sqrt_area``. Where a row below says "not built yet", the part named after it will carry the test.
+Five build steps exist so far. ``signoff run signoff/banba_sky130.toml`` takes the SKY130 cells ``bjt_array`` and ``mirror`` through drc, lvs and pex, and ``make test`` runs the layout structure check ``rules/structure.py``, the tests of ``mirlaw characterize`` and ``mirlaw size``, and the tests of the benches. The ``dc``, ``tc``, ``line``, ``loop``, ``psrr`` and ``noise`` benches hold the SKY130 schematic of the block to its rows at the nine corners of the lock. ``mirlaw check -from`` reads the sign-off run's samples and holds the tool's prediction against them and against the block. The configuration plants the faults ``guard_ring_removed``, ``emitter_dropped``, ``fit_sqrt_area`` and ``check_fixed_width``. Where a row below says "not built yet", the part named after it will carry the test.
 
 Findings
 ========
@@ -26,7 +26,7 @@ Findings
      - MP2 against MP1 enters with -1.55 (design document 0.46), RB and the tap segments are unlisted and the first-stage load offset is missing, and with them ``size`` predicts 0.6 to 0.9 % where the Monte Carlo gives 1.1 to 1.5 %.
      - high
      - ``size`` takes every sensitivity from a core deck with kit devices, one source perturbed at a time. The budget lists all sources, the amplifier load included.
-     - In part. The size tests ``size-sensitivity-*`` hold each of the fourteen sensitivities of the tool's core deck (with the tool's own amplifier and perturbation list, ``size-amplifier-bounds`` and ``size-perturbations-cover``) within 5 % of a hand solution of an ideal core. ``size-kit-core-point`` and ``size-kit-core-sensitivities`` run the core with kit devices against hand figures. Not built yet: the per-term perturbation checks in ``check`` (each sensitivity within 5 % of a perturbation of the real netlist).
+     - Closed on the SKY130 schematic. The size tests ``size-sensitivity-*`` hold each of the fourteen sensitivities of the tool's core deck (with the tool's own amplifier and perturbation list, ``size-amplifier-bounds`` and ``size-perturbations-cover``) within 5 % of a hand solution of an ideal core. ``size-kit-core-point`` and ``size-kit-core-sensitivities`` run the core with kit devices against hand figures. ``mirlaw check`` (part ``sensitivities``) holds every term, the load's twelve segment terms among them, within 5 % of the block's own response at tt: all 33 lie within 0.5 % below and 3.3 % above it. Tests: ``check-missing-term`` (a copy of the tool without MN4's load term fails on that term) and the fault ``check_fixed_width``.
    * - 2
      - Resistive taps cost more area than the SKY130 block has
      - Holding the tap term to 0.3 % at k = 0.5 takes about 25,000 um2 of res_xhigh_po per divider, and the SKY130 block comes to about 57,000 um2 before wiring.
@@ -62,7 +62,7 @@ Findings
      - At 40 samples the Monte Carlo sigma lies within 0.78 to 1.22 of its true value (95 %). A predictor missing the amplifier term passes for 82 % of seeds, and a perfect one fails for 2 %.
      - medium
      - The 30 % band stays as required. ``check`` prints the 95 % interval of the Monte Carlo sigma beside the ratio and holds each sensitivity within 5 % of a deterministic perturbation of the real netlist. A fresh seed is drawn at each review.
-     - Not built yet. The perturbation checks in ``check``, and a unit test of the interval against a chi-square table value. See also case 3 of the second review below.
+     - Closed on the SKY130 schematic. ``mirlaw check`` prints the 95 % interval beside the ratio (0.541 to 0.848 % around a Monte Carlo sigma of 0.661 %, predicted 0.666 %) and holds each sensitivity within 5 % of a perturbation of the block. Tests: ``check-chi-square-table`` (23.654 and 58.120 at 39 degrees of freedom), ``check-bound-sigma``, ``check-bound-sigma-orders``, ``check-sigma-proof`` and the tests of finding 1. See also case 3 of the second review below.
    * - 8
      - CI exceeds 60 minutes on two cores
      - ``check --samples 40`` on 7 benches at 5 corners is 1,400 SKY130 decks (107 CPU-minutes of model parsing), 2 cores take four times as long as 8, and ``signoff sim`` empties the sign-off run's folder by default.
@@ -80,7 +80,7 @@ Findings
      - RA = 1.3 MOhm is a ratio of 12 to R0 = 108 kOhm, while the zero-TC formula gives about 10.6 from the kit pnp (secant -1.91 mV/K at 0.5 uA), and the block built as tabled would show about 180 to 350 ppm/C.
      - low
      - RA is 1.15 MOhm from the kit slope, and ``size`` recomputes it.
-     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130), and the tc_box row is met on the schematic at every corner. Not built yet: the zero-TC proof in ``check`` (predicted ratio within 5 % of the sweep minimum).
+     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130), and the tc_box row is met on the schematic at every corner. ``mirlaw check`` (part ``zero_tc_ratio``) sweeps RA and RB together and finds the least box TC at RA/R0 = 10.433, 2.9 % below the hand ratio of 10.749, because ``size`` set R0 3 % above its hand value for the least TC. Tests: ``check-sweep-parabola``, ``check-sweep-unequal`` and ``check-sweep-end``.
    * - 11
      - Spread row said to miss a shifted mean
      - The claim was that MP3 at half width moves every sample by about -50 % and that a 3sigma row, judging only the width, would pass it.
@@ -122,14 +122,14 @@ Findings
      - At tt and k = 0.85, 1 mV in series with the amplifier input moves VREF by 1.185 %, about 1.0 % per mV at k = 1 rather than 2, and the wrong value would give the pair and load 60,600 um2 instead of about 15,400 um2.
      - medium
      - The budget table is corrected. ``size`` spends area by the law of area (A_i proportional to K_i, total (sum of K_i)^2 / sigma^2) and prints the split it chose.
-     - In part. The size tests ``size-sensitivity-*`` (ideal core, each within 5 %), ``split-two-sources`` and ``split-two-sources-reversed`` (24 and 12 um2 of 36 um2 in either order). Not built yet: the perturbation checks in ``check``.
+     - In part. The size tests ``size-sensitivity-*`` (ideal core, each within 5 %), ``split-two-sources`` and ``split-two-sources-reversed`` (24 and 12 um2 of 36 um2 in either order). On the block, 1 mV on M1's gate moves VREF by -1.115 % against the tool's -1.130 % (``mirlaw check``, part ``sensitivities``).
 
    * - 18
      - RS5's drop and the mirror's gm/ID leave no headroom at ss_cold
      - MPD shares the mirror's VSG and so its gm/ID. At the G-pole rule's 8.1 /V and r = 0.25 the RS5 drop is 0.44 V, and the first headroom rule sums to 2.05 V at ss_cold, over the 2.0 V supply.
      - high
      - The first headroom rule computes the RS5 drop at every point from the r that ``size`` chose and MPD's gm/ID there. ``size`` trades r, C_X and the mirror form under it, and r = 0.2 to 0.3 is no longer asked for where the loop bench shows the margin.
-     - In part. ``size`` evaluates the first rule at 15 points with the devices it chose (a point deck per point, with the core's current at that point), and the RS5 drop is that of the chosen RS5 at each point's current. Tests: ``headroom-mirror-stack`` (1 mV past the bound fails, 1 mV inside passes), ``headroom-mn5-vds``, ``headroom-against-block`` (the point deck's MN5 VDS at ss_cold against the ``dc`` bench on the block, within 10 %), ``headroom-rows-schematic`` (MN5's VDS at least 150 mV at every corner of the lock on the schematic) and ``mn5-headroom-ss-cold``, which now passes. The ``loop`` bench gives 51.8 to 69.0 degrees at every corner. Not built yet: the phase_margin row after extraction.
+     - In part. ``size`` evaluates the first rule at 15 points with the devices it chose (a point deck per point, with the core's current at that point), and the RS5 drop is that of the chosen RS5 at each point's current. Tests: ``headroom-mirror-stack`` (1 mV past the bound fails, 1 mV inside passes), ``headroom-mn5-vds``, ``headroom-against-block`` (the point deck's MN5 VDS at ss_cold against the ``dc`` bench on the block, within 10 %), ``headroom-rows-schematic`` (MN5's VDS at least 150 mV at every corner of the lock on the schematic) and ``mn5-headroom-ss-cold``, which now passes. The ``loop`` bench gives 50.1 to 67.7 degrees at every corner. Not built yet: the phase_margin row after extraction.
    * - 19
      - A start-up pull-down limited for a 1.0 V peak is too slow at ss_cold
      - With MPD at a quarter of the mirror, a 1.0 V peak caps the pull-down at 0.42 uA, G must fall about 1.33 V before release (61 us on 19 pF), and the G pole adds about 32 us, so the best case is 87 to 91 us.
@@ -147,7 +147,7 @@ Findings
      - The tc sweep at ss_cold_2v0_rlow ends at ss, 2.0 V, 125 C with low resistors, and the line sweep at ss_hot passes through ss, 2.0 V, 125 C with high resistors, where the mirror's VSG is largest.
      - medium
      - ``size`` holds the headroom rules at both ends of the temperature sweep and at 2.0 V for every corner of the lock.
-     - ``size`` holds every rule at each corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V (15 points). Tests: ``lock-corners``, ``lock-points``, ``lock-garbled``, ``lock-missing``, ``lock-passives``, and the headroom tests of finding 18. On the resized schematic, ``tc`` reads 15.4 to 19.5 ppm/C and ``line`` 0.18 to 0.25 mV/V at all nine corners. The binding point is sf, -40 C, 2.0 V with low resistors, a sweep end that is no corner of the lock: there the tail's VSD keeps 167 mV against 150 mV.
+     - ``size`` holds every rule at each corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V (15 points). Tests: ``lock-corners``, ``lock-points``, ``lock-garbled``, ``lock-missing``, ``lock-passives``, and the headroom tests of finding 18. On the resized schematic, ``tc`` reads 15.4 to 19.6 ppm/C and ``line`` 0.18 to 0.25 mV/V at all nine corners. The binding point is sf, -40 C, 2.0 V with low resistors, a sweep end that is no corner of the lock: there the tail's VSD keeps 168 mV against 150 mV.
    * - 22
      - The saturation rule rejects devices that are in triode by design
      - In a four-segment stack only the drain-side segment is saturated, and a released sense copy runs at 1.43 times the sink until it leaves saturation, so the rule as first written rejects every stacked mirror and every working start-up.
@@ -159,7 +159,7 @@ Findings
      - A point that met every headroom rule did so by cutting RS5 from 365 to 20 um, which added 14 to 21 dB of loop gain and left 3.9 degrees at tt and -6.7 degrees at ff_cold.
      - high
      - The pair's tail current is a lever of its own: a smaller tail lowers the first stage's gm and the unity-gain frequency without taking MN5's headroom. The start-up must then charge X.
-     - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 13 pF in eight units, and the ``loop`` bench reads 51.8 to 69.0 degrees. The ``dc`` bench prints MN5's VDS (298 mV at least) and the tail's VSD (206 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
+     - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 12.4 pF in seven units, and the ``loop`` bench reads 50.1 to 67.7 degrees. The ``dc`` bench prints MN5's VDS (285 mV at least) and the tail's VSD (206 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
 
 The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff run signoff/banba_sky130.toml`` at commit 4fc42fe, and the sizes and headroom margins from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at the same commit.
 
@@ -186,9 +186,9 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 298 to 2103 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
+     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 285 to 2093 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.
      - ``check --from`` runs the perturbation decks as well, and their time is budgeted in CI. One more perturbation is added on a first-stage load device (1 mV in series with its gate).
-     - Not built yet. Pending row ``mirlaw:miss:check_perturbation_ci``. The load term is real: 1 mV in series with MN4's gate at tt moves VREF by -1.131 % (a deck outside the project on the netlist of commit 958048a), as much as the pair's offset.
+     - Closed. ``.ci/run`` runs ``mirlaw check -from`` after the sign-off run, with the perturbation decks and the ratio sweep, and the MN3 and MN4 segments are perturbed like the others (the first segment of MN4 moves VREF by -0.166 % per mV). Tests: ``check-missing-term`` and the fault ``check_fixed_width``. The load term is real: 1 mV in series with MN4's gate at tt moves VREF by -1.131 % (a deck outside the project on the netlist of commit 958048a), as much as the pair's offset.

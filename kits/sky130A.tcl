@@ -54,6 +54,8 @@ dict create \
     } \
     block {
         lock signoff/banba_sky130.limits.toml
+        signoff_config signoff/banba_sky130.toml
+        block_netlist build/sky130/banba.spice
         corner_models {.param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -104,7 +106,7 @@ dict create \
         rs5_drops {0.02 0.05 0.1 0.2}
         load_segments {1 2 4 6}
         phase_margin 50
-        densities {mos 3.15 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
+        densities {mos 3.25 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
         density_cells {mos mirror bipolar bjt_array}
         headroom_margin 0.15
         drop_min 0.05

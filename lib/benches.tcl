@@ -118,15 +118,23 @@ proc mirlaw::bench_tc {voltages supply vref} {
         lappend temperatures $temperature
     }
     set text "set num_threads=1\n"
-    append text "let vrefs = vector([llength $temperatures])\nlet index = 0\nlet bad = 0\n"
-    append text "foreach temperature $temperatures\nalterparam tguess = \$temperature\nreset\n"
+    append text [temperature_sweep $voltages $supply $vref $temperatures]
+    append text "if bad > 0\nquit 1\nend\n"
+    append text "let tc_ppm = (maximum(vrefs) - minimum(vrefs)) / mean(vrefs) / 165 * 1e6\nprint tc_ppm\n"
+    return $text
+}
+
+# One guarded operating point per temperature into vrefs, with the count of
+# points outside the rails in bad. A body given as extra runs before each
+# point's reset.
+proc mirlaw::temperature_sweep {voltages supply vref temperatures {extra ""}} {
+    set text "let vrefs = vector([llength $temperatures])\nlet index = 0\nlet bad = 0\n"
+    append text "foreach temperature $temperatures\n${extra}alterparam tguess = \$temperature\nreset\n"
     append text [rails_setup]
     append text "option temp = \$temperature\n"
     append text [guarded_op $voltages $supply 0 [vref_band $vref]]
     append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$temperature C\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
     append text "let index = index + 1\nend\n"
-    append text "if bad > 0\nquit 1\nend\n"
-    append text "let tc_ppm = (maximum(vrefs) - minimum(vrefs)) / mean(vrefs) / 165 * 1e6\nprint tc_ppm\n"
     return $text
 }
 

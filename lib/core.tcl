@@ -33,16 +33,24 @@ proc mirlaw::core_lines {kit design vdd} {
     set width [dict get $design mirror width]
     set length [dict get $block segment]
 
-    # Mirror stacks, drain-side segment first; MP3's current is read in vs3
+    # Mirror stacks as drawn, fingers in parallel, drain-side segment first.
+    # MP3's current is read in vs3.
+    set fingers [expr {[dict exists $design mirror fingers] ? [dict get $design mirror fingers] : 1}]
     set text "vs3 vdd s3 0\n"
     foreach {device drain source} {mp1 a vdd mp2 b vdd mp3 vref s3} {
-        set node $drain
         for {set index 1} {$index <= $segments} {incr index} {
-            set next [expr {$index == $segments ? $source : "${device}_n$index"}]
             set name [string toupper $device]_$index
             append text "vg$name g g$name {dvt_${device}_$index*1e-3}\n"
-            append text "X$name $node g$name $next vdd $subckt w={$width*(1+d$device)}$scale l=$length$scale\n"
-            set node $next
+        }
+        for {set finger 1} {$finger <= $fingers} {incr finger} {
+            set suffix [expr {$finger == 1 ? "" : "_f$finger"}]
+            set node $drain
+            for {set index 1} {$index <= $segments} {incr index} {
+                set next [expr {$index == $segments ? $source : "${device}${suffix}_n$index"}]
+                set name [string toupper $device]_$index
+                append text "X$name$suffix $node g$name $next vdd $subckt w={$width/$fingers*(1+d$device)}$scale l=$length$scale\n"
+                set node $next
+            }
         }
     }
 
@@ -89,6 +97,10 @@ proc mirlaw::core_header {kit} {
     set text "* mirlaw size [dict get $kit name], core with an ideal amplifier\n"
     append text [library_lines $kit [dict get $corner models]]
     append text ".temp [dict get $corner temp]\n"
+
+    # The smallest terms move VREF by about 0.15 mV per mV, which the
+    # default tolerance blurs by several percent.
+    append text ".option reltol=1e-7\n"
     return $text
 }
 

@@ -2,10 +2,10 @@
 
 namespace eval mirlaw {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable commands {characterize size}
+    variable commands {characterize size check}
 }
 
-foreach part {kits stats fit selftest characterize split design devices core corners headroom size amplifier area report write benches loop} {
+foreach part {kits stats fit selftest characterize split design devices core corners headroom size amplifier area report write benches loop check} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 

@@ -26,6 +26,9 @@ proc mirlaw::report {kit spec hand design check area} {
     dict for {key value} [dict get $design sensitivities] {
         puts [format "    %-10s %8.3f" $key $value]
     }
+    dict for {key value} [dict get $design load_sensitivities] {
+        puts [format "    %-10s %8.3f  (load, from the pair's offset)" $key $value]
+    }
     puts "  split (sigma in %, area of one device in um2):"
     puts [format "    %-8s %.3f" bipolar [dict get $design sigma_bipolar]]
     dict for {name part} [dict get $design split parts] {

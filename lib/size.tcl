@@ -32,6 +32,9 @@ proc mirlaw::size {args} {
     set design [centre_tc $kit $spec $hand $design [file join $folder tc]]
     set design [centre_vref $kit $spec $hand $design [file join $folder final]]
     dict set design loop [loop_check $kit $design [file join $folder final]]
+    dict set design load_sensitivities [load_sensitivities $kit $design \
+        [dict get $design sensitivities voff] [file join $folder final]]
+    dict set design hand $hand
     if {[lindex [worst_margin [dict get $design loop]] 1] < [dict get $kit block phase_margin]} {
         error "the phase margin fell below [dict get $kit block phase_margin] degrees after R0 and R3 were set"
     }
@@ -441,6 +444,25 @@ proc mirlaw::load_coefficient {kit design s_amp vt_n folder} {
     }
     dict set caller load segments [lindex $best 0]
     return [lindex $best 1]
+}
+
+# Each load segment's sensitivity in % per mV at tt, a fall of its VT: the
+# pair's offset sensitivity times the segment's gm share over the pair's
+# gm/ID. MN4 enters like a fall of M1's |VT| and MN3 against it.
+proc mirlaw::load_sensitivities {kit design s_voff folder} {
+    set tt [dict create name tt process tt temp 27 vdd [dict get $kit supply]]
+    set outputs [run_decks $kit [file join $folder load_terms] [dict create load [point_deck $kit $design $tt]]]
+    set values [point_values [dict get $outputs load] load]
+    if {abs([dict get $values vref] / [dict get $design vref] - 1.0) > 0.2} {
+        error "the load deck did not find the core's operating point"
+    }
+    set result [dict create]
+    for {set index 1} {$index <= [dict get $design load segments]} {incr index} {
+        set term [expr {$s_voff * abs([dict get $values load_share$index]) / [dict get $values gm_id_pair]}]
+        dict set result dvt_mn3_$index [expr {-$term}]
+        dict set result dvt_mn4_$index $term
+    }
+    return $result
 }
 
 proc mirlaw::predicted_sigma {design} {

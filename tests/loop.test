@@ -299,4 +299,4 @@ test loop-block-second-cut {the block's loop read at G and at MN5's gate agrees}
         [expr {abs([dict get $at_g pm_deg] - [dict get $at_x pm_deg]) < 0.5}] \
         [expr {abs([dict get $at_g ugf_hz] / [dict get $at_x ugf_hz] - 1) < 0.01}] \
         [format %.1f [dict get $at_g pm_deg]]
-} -result {1 1 1 59.9}
+} -result {1 1 1 58.2}

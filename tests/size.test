@@ -639,7 +639,7 @@ test size-regenerates {the committed sizes, schematic and cell netlists equal wh
     file delete -force $out
     set ::sized [mirlaw::size -kit sky130A -spec [file join $::root spec banba.tcl] -out $out]
     set differ {}
-    foreach file {layout/sky130A_sizes.tcl xschem/banba.sch netlist/sky130A/bjt_array.spice netlist/sky130A/mirror.spice
+    foreach file {layout/sky130A_sizes.tcl xschem/banba.sch designs/sky130A.tcl netlist/sky130A/bjt_array.spice netlist/sky130A/mirror.spice
             netlist/sky130A/pstack.spice netlist/sky130A/nstack.spice netlist/sky130A/cap_array.spice} {
         if {![file exists [file join $out $file]]
                 || [mirlaw::read_file [file join $out $file]] ne [mirlaw::read_file [file join $::root $file]]} {
@@ -703,9 +703,9 @@ test area-hand {the area estimate against a hand sum} -body {
     set area [mirlaw::area_estimate $kit $design]
     set startup [expr {3 * 0.42 * 20 + 2 * 1 + 1 * 1 + 2 * 1 + 2 * 1}]
     set gate [expr {600 + 80 + 400 + 400 + (40 + 40 + 40 + 16 + 16) + $startup}]
-    set hand [expr {(3.15 * $gate + (5 * 7.10) ** 2 + 1500.0) * 1.15}]
+    set hand [expr {(3.25 * $gate + (5 * 7.10) ** 2 + 1500.0) * 1.15}]
     list [format %.1f [dict get $area total]] [format %.1f $hand] [dict get $area capacitor_over]
-} -result {9202.9 9202.9 1}
+} -result {9394.2 9394.2 1}
 
 test size-fails-unwritten {a budget that cannot be met fails and writes nothing} -body {
     set path [file join $scratch tight.tcl]

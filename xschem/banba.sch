@@ -12,7 +12,7 @@ T {W and L are written by mirlaw size.} 40 720 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -440 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} 40 -400 0 0 {name=p_VSS lab=VSS}
 C {opin.sym} 2100 -40 0 0 {name=p_VREF lab=VREF}
-C {pstack.sym} 440 -340 0 0 {name=XMPL W_sky130=0.76 W_sg13g2=1u}
+C {pstack.sym} 440 -340 0 0 {name=XMPL W_sky130=0.72 W_sg13g2=1u}
 N 460 -370 460 -390 {}
 C {supply_vdd.sym} 460 -390 0 0 {name=l1 lab=VDD}
 N 460 -340 460 -370 {}
@@ -51,23 +51,23 @@ N 1100 -310 1100 -280 {}
 N 1000 -280 1100 -280 {}
 N 1100 -280 1200 -280 {}
 C {lab_pin.sym} 1100 -280 0 1 {name=l9 lab=T}
-C {pmos4.sym} 980 -220 0 0 {name=XM1 W_sky130=94.66 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
+C {pmos4.sym} 980 -220 0 0 {name=XM1 W_sky130=94.19 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
 N 1000 -250 1000 -280 {}
 N 1000 -220 1000 -250 {}
-C {pmos4.sym} 1220 -220 0 1 {name=XM2 W_sky130=94.66 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
+C {pmos4.sym} 1220 -220 0 1 {name=XM2 W_sky130=94.19 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
 N 1200 -250 1200 -280 {}
 N 1200 -220 1200 -250 {}
 N 1000 -190 1000 -100 {}
 N 1000 -100 1000 -70 {}
 C {lab_pin.sym} 1000 -100 0 0 {name=l10 lab=Y}
-C {nstack.sym} 1020 -40 0 1 {name=XMN3 W_sky130=4.85 W_sg13g2=1u}
+C {nstack.sym} 1020 -40 0 1 {name=XMN3 W_sky130=4.89 W_sg13g2=1u}
 N 1000 -100 1040 -100 {}
 N 1040 -100 1040 -40 {}
 N 1040 -40 1160 -40 {}
 N 1000 -40 1000 -10 {}
 N 1000 -10 1000 10 {}
 C {supply_vss.sym} 1000 10 0 0 {name=l11 lab=VSS}
-C {nstack.sym} 1180 -40 0 0 {name=XMN4 W_sky130=4.85 W_sg13g2=1u}
+C {nstack.sym} 1180 -40 0 0 {name=XMN4 W_sky130=4.89 W_sg13g2=1u}
 N 1200 -40 1200 -10 {}
 N 1200 -10 1200 10 {}
 C {supply_vss.sym} 1200 10 0 0 {name=l12 lab=VSS}
@@ -93,7 +93,7 @@ C {supply_vss.sym} 1380 40 0 0 {name=l18 lab=VSS}
 C {mirror.sym} 1800 -200 0 0 {name=XMIR}
 N 1800 -280 1800 -300 {}
 C {supply_vdd.sym} 1800 -300 0 0 {name=l19 lab=VDD}
-C {pstack.sym} 1500 -260 0 0 {name=XMPD W_sky130=7.59 W_sg13g2=1u}
+C {pstack.sym} 1500 -260 0 0 {name=XMPD W_sky130=7.17 W_sg13g2=1u}
 N 1520 -290 1520 -310 {}
 C {supply_vdd.sym} 1520 -310 0 0 {name=l20 lab=VDD}
 N 1520 -260 1520 -290 {}
@@ -153,11 +153,11 @@ N 1260 -220 1240 -220 {}
 N 1960 -120 1960 -40 {}
 N 1960 -40 1960 130 {}
 N 1960 -40 2100 -40 {}
-C {res3.sym} 1960 160 0 0 {name=XR3 W_sky130=1.41 L_sky130=474.846 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1960 160 0 0 {name=XR3 W_sky130=1.41 L_sky130=474.867 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1940 160 0 0 {name=l35 lab=VSS}
 N 1960 190 1960 210 {}
 C {supply_vss.sym} 1960 210 0 0 {name=l36 lab=VSS}
-C {pstack.sym} 260 360 0 0 {name=XMSH W_sky130=0.47 W_sg13g2=1u}
+C {pstack.sym} 260 360 0 0 {name=XMSH W_sky130=0.45 W_sg13g2=1u}
 N 280 330 280 310 {}
 C {supply_vdd.sym} 280 310 0 0 {name=l37 lab=VDD}
 N 280 360 280 330 {}
@@ -174,7 +174,7 @@ N 400 430 460 430 {}
 N 240 480 220 480 {}
 N 220 480 220 620 {}
 N 220 620 660 620 {}
-C {pstack.sym} 440 360 0 0 {name=XMSC W_sky130=3.79 W_sg13g2=1u}
+C {pstack.sym} 440 360 0 0 {name=XMSC W_sky130=3.59 W_sg13g2=1u}
 N 460 330 460 310 {}
 C {supply_vdd.sym} 460 310 0 0 {name=l41 lab=VDD}
 N 460 360 460 330 {}

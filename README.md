@@ -2,7 +2,7 @@
 
 mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. A third command, `mirlaw check`, will hold the prediction against Monte Carlo and is not built yet. On SKY130 the block's schematic is sized and held to the rows of the specification at every corner of the lock, and its two matched cells are laid out and signed off.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and held to the rows of the specification at every corner of the lock, and its two matched cells are laid out and signed off.
 
 ## Characterize
 
@@ -65,6 +65,21 @@ The headroom rules hold at every point. A rule just past its bound stops `size`.
 
 The block has one topology for both kits, drawn by hand in `xschem/banba.sch` with the bias, the error amplifier and the core from left to right and the start-up below. Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and `size` rewrites only the attributes of its kit, never the drawing. The symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`, with the supply marks `xschem/supply_vdd.sym` and `xschem/supply_vss.sym`) read only their own kit's pair, and the kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
+## Check
+
+    bin/mirlaw check -kit sky130A -corners {tt ss ff} -mc 40 -seed 7
+    bin/mirlaw check -kit sky130A -from build/signoff/banba_sky130
+
+The first form runs the benches through `signoff sim` on the schematic at the lock's corners whose process is listed, into `build/check/<kit>/corners`, and `-mc` samples of the dc bench at tt with `-seed`, into `build/check/<kit>/mc`. signoff prints each figure against the specification. The second reads the samples that a `signoff run` left (its `report.json`, `spec/values.csv` and the log of each dc sample) and simulates no bench again. Both then print the tool's own proof and fail where a part fails.
+
+| Part | Held to |
+|---|---|
+| `sigma_vref` | the predicted sigma(VREF) of `size` over the Monte Carlo sigma within 30 %, printed with the 95 % interval of the latter (chi-square, n - 1 degrees of freedom) |
+| `sensitivities` | each sensitivity of the tool, from its own core deck and load deck on the recorded design, within 5 % of the block's response at tt to the physical source of the term: 1 mV in series with the gate of M1, M2 and each segment position of MP1, MP2, MP3, MN3 and MN4 (a fall of the device's threshold), +1 % on each resistor's length and the tool's IS step on Q1 |
+| `zero_tc_ratio` | the hand design's RA/R0 within 5 % of the ratio of least box TC, from RA and RB swept together by `alterparam` in 0.5 % steps over +-5 % in one ngspice process, at 15 C steps from -40 to 125 C |
+
+The design is read from `designs/<kit>.tcl`, which `size` writes. `-proofs` picks some of the parts, and `-pending FILE` reports a failed part that the file lists (as `mirlaw:proof:<kit>/<part>`) as open instead of failing. A missing run folder or report, a report without its dc samples, a garbled values file, a run that ended FAIL, a block that leaves the rails and an ngspice failure each fail the command. The decks run at a reltol of 1e-7, because the smallest terms move VREF by about 0.15 mV.
+
 ## Benches
 
 The benches hold the block to the rows of the specification. signoff runs each of them at every corner of the lock, on the schematic until the block is laid out and on the extracted netlist after that.
@@ -114,6 +129,7 @@ The sizes come from `mirlaw size` through `layout/sky130A_sizes.tcl`.
 | `bin/mirlaw`, `lib/`, `kits/` | the tool, its Tcl package and the kit facts |
 | `tables/` | coefficient tables written by `mirlaw characterize` |
 | `spec/banba.tcl` | design targets per kit |
+| `designs/<kit>.tcl` | the design that `size` chose, read by `check` |
 | `xschem/` | the block's schematic, per-kit symbols, their generator and xschemrc, the benches and their generator |
 | `lib/benches.tcl`, `lib/loop.tcl` | the benches' control code and the loop probe |
 | `netlist/<kit>/` | per-kit cell netlists (`bjt_array`, `mirror`, `pstack`, `nstack` for the first-stage load, `cap_array` for C_X) typed out by `netlist/cells.tcl` |
