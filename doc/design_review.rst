@@ -161,7 +161,7 @@ Findings
      - The pair's tail current is a lever of its own: a smaller tail lowers the first stage's gm and the unity-gain frequency without taking MN5's headroom. The start-up must then charge X.
      - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 12.4 pF in seven units, and the ``loop`` bench reads 50.1 to 67.7 degrees. The ``dc`` bench prints MN5's VDS (285 mV at least) and the tail's VSD (206 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
 
-The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff run signoff/banba_sky130.toml`` at commit 4fc42fe, and the sizes and headroom margins from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at the same commit.
+The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff run signoff/banba_sky130.toml`` at commit f572af5, and the sizes and headroom margins from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at the same commit. The figures of ``mirlaw check`` in findings 1, 7, 10 and 17 and in case 3 come from ``bin/mirlaw check -kit sky130A -from build/signoff/banba_sky130`` after that run.
 
 Cases from a second review
 ==========================
