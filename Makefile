@@ -9,7 +9,7 @@ LAYOUT_SOURCES := layout/cells.tcl layout/$(KIT).tcl layout/$(KIT)_sizes.tcl lay
 
 .PHONY: all netlists structure cases test clean
 
-BENCHES := dc tc line psrr noise
+BENCHES := dc tc line psrr noise startup
 
 all: $(CELLS:%=$(BUILD)/%.gds) $(BUILD)/banba.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 

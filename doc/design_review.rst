@@ -56,7 +56,7 @@ Findings
      - At ss, -40 C the core stops pulling itself up below about 0.48 uA, and with MP2 0.33 % above MP1 the amplifier reads "current too high" for every VREF below 0.29 V, so a start-up that releases at half of VREF lets the part fall back or chatter.
      - high
      - The start-up senses the core current through a copy on G against a sink of about 0.7 times the design current, with hysteresis. The zero_state_mc row holds each of 20 mismatch samples at ss_cold and ff_cold to the zero-state limit.
-     - Not built yet. The zero_state_mc row of the ``startup`` bench, and start-up runs of the crossings outside CI. See also case 1 of the second review below.
+     - Open. The ``startup`` bench and the zero_state_mc row run (20 samples at ss_cold and ff_cold), but the start-up circuit is not redesigned and misses at every corner (see case 1 of the second review below). Not built yet: start-up runs of the crossings outside CI.
    * - 7
      - The 30 % proof at 40 samples cannot tell right from wrong
      - At 40 samples the Monte Carlo sigma lies within 0.78 to 1.22 of its true value (95 %). A predictor missing the amplifier term passes for 82 % of seeds, and a perfect one fails for 2 %.
@@ -104,7 +104,7 @@ Findings
      - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
      - high
      - While the core current is below the sink, the start-up also charges X toward a replica of MN5's gate voltage. C_X is sized so that X reaches its operating point within about 30 us.
-     - Not built yet. The schematic carries the charging device (MSX, on while the start-up is active). The startup_time, zero_state and zero_state_mc rows of the ``startup`` bench at ss_cold and ff_cold are not built.
+     - Open. The ``startup`` bench runs at every corner, and the schematic still charges X through MSX toward its own gate less a threshold (``mirlaw:miss:startup_x_replica``). From every node at 0 V no corner settles within 100 us (see case 1 of the second review).
    * - 15
      - The G-pole rule contradicts the current table
      - With 0.6 uA for amplifier and start-up and 0.5 uA of it in the pair, MPD gets at most 0.1 uA, and at gm/ID of 8.3 with 19 pF on G the pole sits at 7.4 kHz, below 17 kHz.
@@ -135,13 +135,13 @@ Findings
      - With MPD at a quarter of the mirror, a 1.0 V peak caps the pull-down at 0.42 uA, G must fall about 1.33 V before release (61 us on 19 pF), and the G pole adds about 32 us, so the best case is 87 to 91 us.
      - high
      - MPD may carry more than its G-pole minimum, which raises the allowed pull-down current in proportion, and the limit tracks the supply. The extra current counts in the supply current.
-     - Not built yet. The ``startup`` bench (startup_time, zero_state and zero_state_mc at every corner) and a project row on ``vref_peak_v``.
+     - Open. The ``startup`` bench and the project row ``vref_peak`` are built. The pull-down is not limited yet, and VREF peaks at up to 3.32 V (``startup-peak-schematic``, listed as ``mirlaw:miss:startup-peak-schematic``).
    * - 20
      - The rails check does not guard every bench's operating point
      - The start-up bench takes its own operating point as the reference of both figures, and the loop linearises around its own point, so a false solution makes a good circuit fail or gives the margin of no real state.
      - medium
      - Every operating point that a bench solves or linearises around is held net by net within the rails and solved again where it is not, or is taken from the guarded ``dc`` run.
-     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V (the deck benches also VREF within half and one and a half times its design value) and solve again with gmin stepping down to 1e-15. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. Not built yet: the ``startup`` bench. On the resized block, two more kinds of false point appeared. ngspice's last resort, a transient that it reports as the operating point, ended after its default 10 us on states inside the rails that were no operating point (VREF 2.86 V at ss_cold_2v0_rlow and 3.34 V, and 0.395 V at fs, -40 C and 2.0 V, where the same deck from a plain Newton start gives 0.599 V), so the benches now cut it to 10 ps and it fails with an error. The ideal-amplifier core of ``size`` fell into its balanced state near zero current at ss_cold_2v0_rlow (VREF 0.21 V), so its amplifier now holds 2.5 V on the mirror at zero input and every point deck is held within 20 % of the design VREF. The gmin-stepping start of commit 958048a (below) also stepped resistor bodies into overflows on the resized block, so every solve starts again by plain Newton, from node guesses that follow the supply in ``line`` and the temperature in ``tc``, at a reltol of 1e-5. The earlier history of this row follows. The first solve of each point had been changed to start with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
+     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V (the deck benches also VREF within half and one and a half times its design value) and solve again with gmin stepping down to 1e-15. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. The ``startup`` bench solves its operating point by the same guarded steps and gives no figure unless VREF there lies within 10 % of the design value (tests ``bench-startup-dead`` and ``bench-startup-wrong-state``). On the resized block, two more kinds of false point appeared. ngspice's last resort, a transient that it reports as the operating point, ended after its default 10 us on states inside the rails that were no operating point (VREF 2.86 V at ss_cold_2v0_rlow and 3.34 V, and 0.395 V at fs, -40 C and 2.0 V, where the same deck from a plain Newton start gives 0.599 V), so the benches now cut it to 10 ps and it fails with an error. The ideal-amplifier core of ``size`` fell into its balanced state near zero current at ss_cold_2v0_rlow (VREF 0.21 V), so its amplifier now holds 2.5 V on the mirror at zero input and every point deck is held within 20 % of the design VREF. The gmin-stepping start of commit 958048a (below) also stepped resistor bodies into overflows on the resized block, so every solve starts again by plain Newton, from node guesses that follow the supply in ``line`` and the temperature in ``tc``, at a reltol of 1e-5. The earlier history of this row follows. The first solve of each point had been changed to start with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
    * - 21
      - Headroom held at nine points while the sweeps reach worse ones
      - The tc sweep at ss_cold_2v0_rlow ends at ss, 2.0 V, 125 C with low resistors, and the line sweep at ss_hot passes through ss, 2.0 V, 125 C with high resistors, where the mirror's VSG is largest.
@@ -181,7 +181,7 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - Both start-up rows pass a circuit that never starts
      - At ss_cold a mismatch sample's start-up can release at 0.45 of the design current and leave the core near VREF = 0.27 V. Against that sample's own wrong operating point, zero_err_pct reads 0 % and t_settle_us settles around the wrong value. A signed error reads -55 % or -100 % and passes a row that has only a maximum.
      - In the ``startup`` bench, zero_err_pct is the absolute error at 100 us against the design VREF. The bench fails unless its ``dc`` reference value is itself within 10 % of the design VREF.
-     - Not built yet. Pending row ``mirlaw:miss:startup_dead_pass``. The rule stands in the description of the ``startup`` bench (Banba reference and the mirlaw sizing tool, Benches). With no start-up bench there was no run that could show it.
+     - Closed for the bench, open for the circuit. The ``startup`` bench gives no figure unless its operating point is within 10 % of the design VREF, and then takes zero_err_pct as the absolute error at 100 us against that operating point, so a mismatch sample's own offset is not counted as a start-up error. Tests: ``bench-startup-dead`` (VREF held at 0.27 V gives no figure), ``bench-startup-wrong-state`` (an operating point 25 % low gives no figure), ``bench-startup-settle-99`` and ``-101`` (settling at 99 us passes, at 101 us fails), ``bench-startup-peak-error`` (peak and error against hand figures) and ``bench-startup-half-step`` (tt against half the step, within 5 %). From every node at 0 V, the committed start-up settles at no corner within 100 us (146 to 200 us, the run's end), misses zero_state by 4.8 to 92 % and peaks at 0.94 to 3.32 V (``signoff sim signoff/banba_sky130.toml startup --schematic --samples 0`` at the commit that adds the bench). Three changes were tried on a copy of the netlist, and none is committed. The first two ran before the bench zeroed its node guesses, so their transients began from the guesses rather than from 0 V. A 4 MOhm source resistor on the pull-down left the peaks at 2.9 to 3.3 V, because the peak comes from X, which MSX lifts to SD less a threshold and which MN5 then turns hard on. Clamping SD at two NMOS gate voltages, with the pull-down a 0.42/20 um device and X charged from a replica stack on SD, brought the cold corners under 0.66 V but left 2.5 V at ss_hot and ff_hot, where X was still charged above its operating point. Feeding that replica stack from a copy on G, run from 0 V, held every peak at or below 1.11 V, but VREF then reached only 0.22 to 0.54 V at 100 us. At tt the pair's common source rose from 0.55 to 1.52 V over 150 us, because it charges at the 40 nA tail current through the pair's gate capacitance, so the amplifier is not working while the core comes up. Two more steps were tried from 0 V on that copy. A 2/2 um PMOS from SD to the pair's common source, on while the sense node is low, lifted that node to 1.27 V by 15 us, and with it every peak stayed at or below 1.06 V. A denser replica (MN5's replica at 1.2/4 um) and a 20 % smaller sense resistor, which releases later, brought tt to 116 us, ss_cold_2v0_rlow to 1.5 to 1.8 % at 100 us, and every peak to 1.04 V or less. ff_cold, sf_hot_2v0_rlow and ff_hot_2v0_rhigh still missed by 35 to 71 % at 100 us. The loop itself bounds what a start-up can do. Its unity-gain frequency is 4.5 to 9.7 kHz (the ``loop`` bench), a time constant of 16 to 35 us, so a 10 % error left at release needs 40 to 80 us of linear settling to reach 1 %, and X slews at about 3 mV per us on the 40 nA tail. Meeting 100 us at every corner therefore also needs a faster loop (more tail current with C_X rescaled for the phase margin), which is a change to ``size`` and was not made.
    * - 2
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.

@@ -77,13 +77,18 @@ proc mirlaw::bench_voltages {instance nets output} {
 
 # A .nodeset line from the kit's guesses; vdd in a guess becomes the
 # bench's supply parameter. Given slopes in V/K, a guess follows the
-# parameter tguess, the temperature in C, from its value at 0 C.
-proc mirlaw::nodeset_line {instance guesses {slopes ""}} {
+# parameter tguess, the temperature in C, from its value at 0 C. Given a
+# factor, every guess is multiplied by that parameter.
+proc mirlaw::nodeset_line {instance guesses {slopes ""} {factor ""}} {
     set items {}
     dict for {net value} $guesses {
         if {[dict exists $slopes $net]} {
-            set value "{$value + [dict get $slopes $net] * tguess}"
-        } elseif {[string match *vdd* $value]} {
+            set value "$value + [dict get $slopes $net] * tguess"
+        }
+        if {$factor ne ""} {
+            set value "$factor*($value)"
+        }
+        if {[regexp {[a-z*]} $value]} {
             set value "{$value}"
         }
         lappend items "v($instance.$net)=$value"
@@ -156,6 +161,43 @@ proc mirlaw::bench_line {voltages vref} {
     append text "let index = index + 1\nend\n"
     append text "if bad > 0\nquit 1\nend\n"
     append text "let reg_mv_per_v = (maximum(vrefs) - minimum(vrefs)) / 1.6 * 1e3\nprint reg_mv_per_v\n"
+    return $text
+}
+
+# Start-up from every node at 0 V, first with the supply ramped from 0 to
+# vdd in 10 us, then from the zero-current state with the supply up. The
+# second case ramps the supply in 100 ns, because a step at zero time
+# stopped ngspice on a timestep too small at sf_hot_2v0_rlow and
+# ff_hot_2v0_rhigh. Each run is held against the block's own operating
+# point, which must lie within 10 % of the design VREF. The maximum step
+# and the tolerance are fixed here, because the settling time depends on
+# both.
+proc mirlaw::bench_startup {voltages supply vref {step 0.1u}} {
+    set band "(v(vref) lt [expr {0.9 * $vref}]) + (v(vref) gt [expr {1.1 * $vref}])"
+
+    # The guesses follow the corner's temperature. From the guesses at 0 C
+    # a mismatch sample at ss, -40 C and 2.0 V failed every solver step, and
+    # ngspice's transient fallback then never returned.
+    set text "alterparam tguess = \$temp\nreset\n"
+    append text [rails_setup]
+    append text [guarded_op $voltages $supply 0 $band]
+    append text "if out > 0\necho mirlaw: the operating point is outside the rails or 10 % from the design VREF\nquit 1\nend\n"
+
+    # The operating point and the supply outlive the op's plot as strings
+    append text "let vdc = v(vref)\nset vdc = \"\$&vdc\"\n"
+    foreach case {ramp zero} {
+        if {$case eq "zero"} {
+            append text "alterparam tramp = 1e-7\n"
+        }
+        append text "alterparam ns = 0\nreset\n"
+        append text "tran $step 200u 0 $step uic\n"
+        append text "let outside = abs(v(vref) - \$vdc) gt 0.01 * \$vdc\n"
+        append text "let t_settle_us = maximum(time * outside) * 1e6\n"
+        append text "meas tran v100 find v(vref) at=100u\n"
+        append text "let zero_err_pct = abs(v100 / \$vdc - 1) * 100\n"
+        append text "let vref_peak_v = maximum(v(vref))\n"
+        append text "echo mirlaw case $case\nprint t_settle_us zero_err_pct vref_peak_v\n"
+    }
     return $text
 }
 

@@ -71,6 +71,11 @@ proc block_lines {vdd {models nominal} {temperature 27}} {
 }
 
 proc run_block {name vdd {text ""} {models nominal} {temperature 27}} {
+    set run [run_block_output $name $vdd $text $models $temperature]
+    return [figures [dict get $run output] [dict get $run status]]
+}
+
+proc run_block_output {name vdd {text ""} {models nominal} {temperature 27}} {
     global scratch
     if {$text eq ""} {
         set text [bench_text $name]
@@ -84,7 +89,7 @@ proc run_block {name vdd {text ""} {models nominal} {temperature 27}} {
     cd $folder
     set status [catch {exec ngspice -b run.sp 2>@1} output]
     cd $here
-    return [figures $output $status]
+    return [dict create status $status output $output]
 }
 
 test bench-dc-figures {dc prints VREF, its error against 0.6 V and the supply current} -body {
@@ -257,3 +262,101 @@ test bench-nets-complete {the benches hold every net of the netlisted block} -bo
     set nets [mirlaw::loop::cell_nets $text banba]
     lsort [lmap net $nets {expr {$net in {vdd vss vref} ? [continue] : $net}}]
 } -result [lsort $mirlaw::block_nets]
+
+# START-UP
+# The figures of each case, ramp and zero, from the lines after its marker
+proc startup_cases {output} {
+    set cases [dict create]
+    set case ""
+    foreach line [split $output \n] {
+        if {[regexp {^mirlaw case (\w+)$} $line -> case]} {
+            continue
+        }
+        if {$case ne "" && [regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set cases $case $key $value
+        }
+    }
+    return $cases
+}
+
+proc run_startup {vref} {
+    global scratch
+    set deck "* startup bench against a stand-in\n.param vdd=3.3\n.temp 27\n[stand_in $vref 1.0][bench_text startup]"
+    set path [file join $scratch startup.sp]
+    write_deck $path $deck
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    return [list $status [startup_cases $output]]
+}
+
+# Each case's settling time within one 0.1 us step below the given time
+proc settle {cases time} {
+    lmap case {ramp zero} {
+        set value [dict get $cases $case t_settle_us]
+        expr {$value <= $time + 1e-6 && $value >= $time - 0.1 - 1e-6}
+    }
+}
+
+# VREF at 0.3 V until 99 us, then at its operating point of 0.6 V: the last
+# sample outside the 1 % band lies within one 0.1 us step below 99 us.
+test bench-startup-settle-99 {settling at 99 us gives 99 us, under the 100 us limit} -body {
+    lassign [run_startup "(time > 0 && time < 99u) ? 0.3 : 0.6"] status cases
+    list $status [settle $cases 99.0] [format %.2f [dict get $cases zero zero_err_pct]]
+} -result {0 {1 1} 0.00}
+
+test bench-startup-settle-101 {settling at 101 us gives 101 us, past the limit} -body {
+    lassign [run_startup "(time > 0 && time < 101u) ? 0.3 : 0.6"] status cases
+    list $status [settle $cases 101.0]
+} -result {0 {1 1}}
+
+test bench-startup-dead {a dead core, VREF held at 0.27 V, gives no figure} -body {
+    lassign [run_startup 0.27] status cases
+    list $status [dict size $cases]
+} -result {1 0}
+
+# The transient reaches 0.6 V, but the operating point itself is the wrong
+# state, 25 % low.
+test bench-startup-wrong-state {an operating point 25 % below the design VREF gives no figure} -body {
+    lassign [run_startup "time > 0 ? 0.6 : 0.45"] status cases
+    list $status [dict size $cases]
+} -result {1 0}
+
+# A 1 us excursion to 1.2 V is the peak, and VREF at 0.609 V after 50 us is
+# 1.5 % off its operating point at 100 us and never settles.
+test bench-startup-peak-error {the peak and the error at 100 us against hand figures} -body {
+    lassign [run_startup "(time > 5u && time < 6u) ? 1.2 : (time > 50u ? 0.609 : 0.6)"] status cases
+    list $status [format %.3f [dict get $cases ramp vref_peak_v]] [format %.2f [dict get $cases ramp zero_err_pct]] \
+        [format %.0f [dict get $cases ramp t_settle_us]]
+} -result {0 1.200 1.50 200}
+
+# The block at tt, where both cases settle inside the run, against a run
+# with half the step: within 5 % of the settling time.
+test bench-startup-half-step {the settling time at tt holds within 5 % at half the step} -body {
+    set text [bench_text startup]
+    set fine [string map {"tran 0.1u 200u 0 0.1u uic" "tran 0.05u 200u 0 0.05u uic"} $text]
+    set coarse [startup_cases [dict get [run_block_output startup 3.3 $text] output]]
+    set half [startup_cases [dict get [run_block_output startup_fine 3.3 $fine] output]]
+    lmap case {ramp zero} {
+        expr {abs([dict get $coarse $case t_settle_us] / [dict get $half $case t_settle_us] - 1) < 0.05}
+    }
+} -result {1 1}
+
+# The schematic at every corner of the lock, both cases: the start-up row
+# on the peak is a stretch row until the block is laid out, so this test
+# holds the schematic to it.
+test startup-peak-schematic {VREF stays at or below 1.0 V during start-up at every corner} -body {
+    set status [catch {exec signoff sim [file join $::root signoff banba_sky130.toml] startup --schematic --samples 0 2>@1} output]
+    set high {}
+    set seen 0
+    foreach line [split $output \n] {
+        if {[regexp {^startup (\S+): .*vref_peak_v=([^,]+)} $line -> corner values]} {
+            incr seen
+            set peak [tcl::mathfunc::max {*}[string map {.. " "} [string trim $values]]]
+            if {$peak > 1.0} {
+                lappend high $corner
+            }
+        } elseif {[regexp {^startup (\S+): } $line -> corner]} {
+            lappend high "$corner (no figure)"
+        }
+    }
+    expr {$seen == 0 ? "no run" : $high}
+} -result {}

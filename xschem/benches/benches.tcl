@@ -53,3 +53,9 @@ schematic tc "{vdd}" [mirlaw::bench_tc $voltages $supply $vref] \
 schematic line "{vdd}" [mirlaw::bench_line $voltages $vref]
 schematic psrr "{vdd} ac 1" [mirlaw::bench_psrr $voltages $supply $vref]
 schematic noise "{vdd} ac 1" [mirlaw::bench_noise $voltages $supply $vref]
+# The start-up transients begin from every node at 0 V, and ngspice takes
+# the node guesses as initial values under uic, so the guesses carry a
+# factor that the bench sets to 0 before them.
+set scaled [mirlaw::nodeset_line xdut [dict get $kit block nodeset] [dict get $kit block nodeset_slopes] ns]
+schematic startup "dc {vdd} pwl(0 0 {tramp} {vdd})" [mirlaw::bench_startup $voltages $supply $vref] \
+    ".param tramp=10u ns=1 tguess=0\n$scaled"

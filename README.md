@@ -92,12 +92,15 @@ The benches hold the block to the rows of the specification. signoff runs each o
 | `loop` | two ac runs through a probe in net G | `pm_deg`, `gain_db` (at 0.01 Hz), `ugf_hz` |
 | `psrr` | ac of 1 V on the supply, at 1 kHz | `psrr_1k_db` |
 | `noise` | `.noise` at VREF, integrated from 0.1 to 10 Hz | `vn_uvrms` |
+| `startup` | two transients of 200 us from every node at 0 V, one with the supply ramped in 10 us and one from the zero-current state with the supply up (ramped in 100 ns), 0.1 us maximum step | `t_settle_us`, the last time VREF leaves 1 % of the run's own operating point; `zero_err_pct`, its error at 100 us; `vref_peak_v` |
 
 The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
 
 Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V, and VREF within half and one and a half times its design value. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again with gmin stepping down to 1e-15, then by source stepping alone, and a point that stays outside gives no figure and ends the run with status 1. signoff runs ngspice under the kit's `hsa` compatibility mode, in which gmin stepping once ended on a false point (B at 3.19 V at ss_cold_2v0_rlow and 2.2 V) that source stepping did not. The line bench starts each point by gmin stepping rather than plain Newton, because a Newton start overflowed a resistor body at fs_cold_3v6_rhigh and 2.1 V, which ngspice reports as an error. The other benches start by plain Newton, which tc needs. ngspice's last resort, a transient that it reports as the operating point, is cut to 10 ps so that it fails with an error, because at its default of 10 us it ended on states that were no operating point but lay inside the rails. The node guesses of `tc` follow the temperature and those of `line` follow the supply, and every bench runs at a reltol of 1e-5. The runs behind this are in `doc/design_review.rst` (finding 20).
 
 The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
+
+`startup` first solves its operating point by the guarded steps of `dc` and fails unless VREF there lies within 10 % of the design value, so a dead core or a wrong state gives no figure. Its node guesses follow the corner's temperature, because from the guesses at 0 C a mismatch sample at ss, -40 C and 2.0 V failed every solver step and ngspice's transient fallback then never returned. ngspice takes node guesses as initial values under `uic`, so the bench scales its guesses by a parameter that it sets to 0 before the transients. A step of the supply at zero time stopped ngspice on a timestep too small at two corners, so the zero-current case ramps the supply in 100 ns. The row `vref_peak` (at most 1.0 V) is a project row that gates nothing until the block is laid out, like `mn5_vds` and `tail_vsd`, and the test `startup-peak-schematic` holds the schematic to it.
 
 `psrr` and `noise` solve their operating point by the same guarded steps and keep the solver settings that gave it, so the ac and noise analyses linearise around that point. A noise figure that is not a positive number voids the run, because the kit can give a fully-on nfet_g5v0d10v5 negative thermal noise.
 
