@@ -181,7 +181,7 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - Both start-up rows pass a circuit that never starts
      - At ss_cold a mismatch sample's start-up can release at 0.45 of the design current and leave the core near VREF = 0.27 V. Against that sample's own wrong operating point, zero_err_pct reads 0 % and t_settle_us settles around the wrong value. A signed error reads -55 % or -100 % and passes a row that has only a maximum.
      - In the ``startup`` bench, zero_err_pct is the absolute error at 100 us against the design VREF. The bench fails unless its ``dc`` reference value is itself within 10 % of the design VREF.
-     - Closed for the bench, open for the circuit. The ``startup`` bench gives no figure unless its operating point is within 10 % of the design VREF, and then takes zero_err_pct as the absolute error at 100 us against that operating point, so a mismatch sample's own offset is not counted as a start-up error. Tests: ``bench-startup-dead`` (VREF held at 0.27 V gives no figure), ``bench-startup-wrong-state`` (an operating point 25 % low gives no figure), ``bench-startup-settle-99`` and ``-101`` (settling at 99 us passes, at 101 us fails), ``bench-startup-peak-error`` (peak and error against hand figures) and ``bench-startup-half-step`` (tt against half the step, within 5 %). From every node at 0 V, the committed start-up settles at no corner within 100 us (146 to 200 us, the run's end), misses zero_state by 4.8 to 92 % and peaks at 0.94 to 3.32 V (``signoff sim signoff/banba_sky130.toml startup --schematic --samples 0`` at the commit that adds the bench). Three changes were tried on a copy of the netlist, and none is committed. The first two ran before the bench zeroed its node guesses, so their transients began from the guesses rather than from 0 V. A 4 MOhm source resistor on the pull-down left the peaks at 2.9 to 3.3 V, because the peak comes from X, which MSX lifts to SD less a threshold and which MN5 then turns hard on. Clamping SD at two NMOS gate voltages, with the pull-down a 0.42/20 um device and X charged from a replica stack on SD, brought the cold corners under 0.66 V but left 2.5 V at ss_hot and ff_hot, where X was still charged above its operating point. Feeding that replica stack from a copy on G, run from 0 V, held every peak at or below 1.11 V, but VREF then reached only 0.22 to 0.54 V at 100 us. At tt the pair's common source rose from 0.55 to 1.52 V over 150 us, because it charges at the 40 nA tail current through the pair's gate capacitance, so the amplifier is not working while the core comes up. Two more steps were tried from 0 V on that copy. A 2/2 um PMOS from SD to the pair's common source, on while the sense node is low, lifted that node to 1.27 V by 15 us, and with it every peak stayed at or below 1.06 V. A denser replica (MN5's replica at 1.2/4 um) and a 20 % smaller sense resistor, which releases later, brought tt to 116 us, ss_cold_2v0_rlow to 1.5 to 1.8 % at 100 us, and every peak to 1.04 V or less. ff_cold, sf_hot_2v0_rlow and ff_hot_2v0_rhigh still missed by 35 to 71 % at 100 us. The loop itself bounds what a start-up can do. Its unity-gain frequency is 4.5 to 9.7 kHz (the ``loop`` bench), a time constant of 16 to 35 us, so a 10 % error left at release needs 40 to 80 us of linear settling to reach 1 %, and X slews at about 3 mV per us on the 40 nA tail. Meeting 100 us at every corner therefore also needs a faster loop (more tail current with C_X rescaled for the phase margin), which is a change to ``size`` and was not made.
+     - Closed for the bench, open for the circuit. The ``startup`` bench gives no figure unless its operating point is within 10 % of the design VREF, and then takes zero_err_pct as the absolute error at 100 us against that operating point, so a mismatch sample's own offset is not counted as a start-up error. Tests: ``bench-startup-dead`` (VREF held at 0.27 V gives no figure), ``bench-startup-wrong-state`` (an operating point 25 % low gives no figure), ``bench-startup-settle-99`` and ``-101`` (settling at 99 us passes, at 101 us fails), ``bench-startup-peak-error`` (peak and error against hand figures) and ``bench-startup-half-step`` (tt against half the step, within 5 %). From every node at 0 V, the committed start-up settles at no corner within 100 us (146 to 200 us, the run's end), misses zero_state by 4.8 to 92 % and peaks at 0.94 to 3.32 V (``signoff sim signoff/banba_sky130.toml startup --schematic --samples 0`` at commit 0763b3a). Three changes were tried on a copy of the netlist, and none is committed. The first two ran before the bench zeroed its node guesses, so their transients began from the guesses rather than from 0 V. A 4 MOhm source resistor on the pull-down left the peaks at 2.9 to 3.3 V, because the peak comes from X, which MSX lifts to SD less a threshold and which MN5 then turns hard on. Clamping SD at two NMOS gate voltages, with the pull-down a 0.42/20 um device and X charged from a replica stack on SD, brought the cold corners under 0.66 V but left 2.5 V at ss_hot and ff_hot, where X was still charged above its operating point. Feeding that replica stack from a copy on G, run from 0 V, held every peak at or below 1.11 V, but VREF then reached only 0.22 to 0.54 V at 100 us. At tt the pair's common source rose from 0.55 to 1.52 V over 150 us, because it charges at the 40 nA tail current through the pair's gate capacitance, so the amplifier is not working while the core comes up. Two more steps were tried from 0 V on that copy. A 2/2 um PMOS from SD to the pair's common source, on while the sense node is low, lifted that node to 1.27 V by 15 us, and with it every peak stayed at or below 1.06 V. A denser replica (MN5's replica at 1.2/4 um) and a 20 % smaller sense resistor, which releases later, brought tt to 116 us, ss_cold_2v0_rlow to 1.5 to 1.8 % at 100 us, and every peak to 1.04 V or less. ff_cold, sf_hot_2v0_rlow and ff_hot_2v0_rhigh still missed by 35 to 71 % at 100 us. The loop itself bounds what a start-up can do. Its unity-gain frequency is 4.5 to 9.7 kHz (the ``loop`` bench), a time constant of 16 to 35 us, so a 10 % error left at release needs 40 to 80 us of linear settling to reach 1 %, and X slews at about 3 mV per us on the 40 nA tail. Meeting 100 us at every corner therefore also needs a faster loop (more tail current with C_X rescaled for the phase margin), which is a change to ``size`` and was not made.
    * - 2
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
