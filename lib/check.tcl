@@ -14,6 +14,16 @@ proc mirlaw::check {args} {
             error "-$key must be a whole number, got '[dict get $options $key]'"
         }
     }
+    set proofs [dict get $options proofs]
+    foreach proof $proofs {
+        if {$proof ni {sigma_vref sensitivities zero_tc_ratio}} {
+            error "-proofs: no proof $proof; known: sigma_vref, sensitivities, zero_tc_ratio"
+        }
+    }
+    set pending [dict get $options pending]
+    if {$pending ne "" && ![file exists $pending]} {
+        error "-pending: $pending not found"
+    }
     set design [read_design [file join $root designs $kit_name.tcl]]
     set folder [file join $root build check $kit_name]
 
@@ -33,12 +43,6 @@ proc mirlaw::check {args} {
     puts "mirlaw check: $kit_name, samples from $from"
 
     # Proofs
-    set proofs [dict get $options proofs]
-    foreach proof $proofs {
-        if {$proof ni {sigma_vref sensitivities zero_tc_ratio}} {
-            error "-proofs: no proof $proof; known: sigma_vref, sensitivities, zero_tc_ratio"
-        }
-    }
     set parts [dict create]
     file delete -force [file join $folder proof]
     if {"sigma_vref" in $proofs} {
@@ -50,7 +54,7 @@ proc mirlaw::check {args} {
     if {"zero_tc_ratio" in $proofs} {
         dict set parts zero_tc_ratio [ratio_proof $kit $design [file join $folder proof]]
     }
-    return [check_verdict $kit_name $parts [dict get $options pending]]
+    return [check_verdict $kit_name $parts $pending]
 }
 
 # The lock's corners whose process is in the list

@@ -171,6 +171,15 @@ test check-command-missing-folder {mirlaw check -from a missing folder fails at 
     list $status [string match "*run folder * not found*" $output]
 } -result {1 1}
 
+test check-command-bad-options {an unknown proof, a missing pending file or a bad seed fails before any run} -body {
+    set results {}
+    foreach arguments {{-proofs sigma} {-pending no_such_file} {-seed 1.5}} {
+        set status [catch {exec tclsh [file join $::root bin mirlaw] check -kit sky130A {*}$arguments 2>@1} output]
+        lappend results $status [lindex [split [string trim $output] \n] 0]
+    }
+    set results
+} -result {1 {mirlaw check: -proofs: no proof sigma; known: sigma_vref, sensitivities, zero_tc_ratio} 1 {mirlaw check: -pending: no_such_file not found} 1 {mirlaw check: -seed must be a whole number, got '1.5'}}
+
 # DESIGN RECORD
 
 test check-design-committed {the committed design record reads} -body {
