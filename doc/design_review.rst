@@ -68,7 +68,7 @@ Findings
      - ``check --samples 40`` on 7 benches at 5 corners is 1,400 SKY130 decks (107 CPU-minutes of model parsing), 2 cores take four times as long as 8, and ``signoff sim`` empties the sign-off run's folder by default.
      - high
      - Monte Carlo runs only on the ``dc`` bench at tt. In CI ``check --from`` reads the samples that the sign-off run left, and a standalone ``check`` writes to ``build/check/<kit>``. The ratio sweep runs by alterparam in one ngspice process. The budget is 53 CPU-minutes (33 minutes on 2 cores).
-     - Not built yet. One whole ``.ci/run`` timed with its processes pinned to two cores, recorded in the project's notes with its commit, before the budget is accepted.
+     - In part. One whole ``.ci/run`` on a clean clone of commit 0d57071, pinned to two cores (``taskset -c 0,1``), took 1,200 s: the spec check 326 s (the start-up Monte Carlo included) and the faults 147 s of it, with ``mirlaw check -from`` and its ratio sweep after them. ``check`` writes its own runs to ``build/check/<kit>``. The SG13G2 lines of the budget are not measured, because that kit has no block yet.
    * - 9
      - KLayout LVS keeps shorted dummies
      - KLayout 0.30.8 with the SG13G2 deck keeps three all-VSS npn13G2 as one device and an all-VDD hv PMOS after ``purge``, and netgen keeps a MOS dummy tied only gate to source whose inner diffusion sits on a signal net.
