@@ -2,7 +2,7 @@
 Design review
 =============
 
-The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23. Finding 11 was rejected. No limit of the specification was eased by any fix.
+The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23, and studies of its start-up gave a fourth round, findings 24 to 31. Findings 24 to 30 are carried below. Finding 31 concerns the start-up circuit and is carried when that circuit is redesigned. Finding 11 was rejected. No limit of the specification was eased by any fix.
 
 The numbering, failing cases and severities are those of the design review (Design review of the plan). The fixes are in the design document itself.
 
@@ -141,7 +141,7 @@ Findings
      - The start-up bench takes its own operating point as the reference of both figures, and the loop linearises around its own point, so a false solution makes a good circuit fail or gives the margin of no real state.
      - medium
      - Every operating point that a bench solves or linearises around is held net by net within the rails and solved again where it is not, or is taken from the guarded ``dc`` run.
-     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V (the deck benches also VREF within half and one and a half times its design value) and solve again with gmin stepping down to 1e-15. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. The ``startup`` bench solves its operating point by the same guarded steps and gives no figure unless VREF there lies within 10 % of the design value (tests ``bench-startup-dead`` and ``bench-startup-wrong-state``). On the resized block, two more kinds of false point appeared. ngspice's last resort, a transient that it reports as the operating point, ended after its default 10 us on states inside the rails that were no operating point (VREF 2.86 V at ss_cold_2v0_rlow and 3.34 V, and 0.395 V at fs, -40 C and 2.0 V, where the same deck from a plain Newton start gives 0.599 V), so the benches now cut it to 10 ps and it fails with an error. The ideal-amplifier core of ``size`` fell into its balanced state near zero current at ss_cold_2v0_rlow (VREF 0.21 V), so its amplifier now holds 2.5 V on the mirror at zero input and every point deck is held within 20 % of the design VREF. The gmin-stepping start of commit 958048a (below) also stepped resistor bodies into overflows on the resized block, so every solve starts again by plain Newton, from node guesses that follow the supply in ``line`` and the temperature in ``tc``, at a reltol of 1e-5. The earlier history of this row follows. The first solve of each point had been changed to start with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
+     - In part. ``dc``, ``tc``, ``line``, ``psrr``, ``noise`` and ``loop`` hold each net of the block between -0.1 V and the supply plus 0.1 V and the core in its real state (finding 27, which replaced a band on VREF of half to one and a half times its design value) and solve again with gmin stepping down to 1e-15. Tests: ``bench-dc-rails-above`` and ``bench-dc-rails-below`` (0.05 V past a rail passes, 0.2 V fails), ``bench-tc-bad-point``, ``bench-line-rails``, ``bench-psrr-rails`` and ``loop-rails``. The ``startup`` bench solves its operating point by the same guarded steps and gives no figure unless VREF there lies within 10 % of the design value (tests ``bench-startup-dead`` and ``bench-startup-wrong-state``). On the resized block, two more kinds of false point appeared. ngspice's last resort, a transient that it reports as the operating point, ended after its default 10 us on states inside the rails that were no operating point (VREF 2.86 V at ss_cold_2v0_rlow and 3.34 V, and 0.395 V at fs, -40 C and 2.0 V, where the same deck from a plain Newton start gives 0.599 V), so the benches now cut it to 10 ps and it fails with an error. The ideal-amplifier core of ``size`` fell into its balanced state near zero current at ss_cold_2v0_rlow (VREF 0.21 V), so its amplifier now holds 2.5 V on the mirror at zero input and every point deck is held within 20 % of the design VREF. The gmin-stepping start of commit 958048a (below) also stepped resistor bodies into overflows on the resized block, so every solve starts again by plain Newton, from node guesses that follow the supply in ``line`` and the temperature in ``tc``, at a reltol of 1e-5. After the loop change of finding 24 the node guesses were moved to the new operating point (X and Y at 0.93 V at 0 C, the taps at 0.61 V), because from the old guesses the plain Newton start of ``tc`` overflowed a resistor body at fs_cold_3v6_rhigh and 50 C, which ngspice reports as an error and signoff then counts as no figure. The earlier history of this row follows. The first solve of each point had been changed to start with gmin stepping. The ``tc`` bench of commit 2b884b5, which started from a plain Newton step, stopped on an ngspice error at fs_cold_3v6_rhigh (a term of a resistor body reached 6e163 in a power), and it read 31.3, 32.3 and 31.4 ppm/C at tt, ss_hot and ff_hot where the new bench reads 25.7, 25.9 and 25.4. At tt the Newton start left VREF 0.55 mV off at 125 C, and a solve at reltol 1e-6 agrees with the gmin-stepping start to 1 uV at nine temperatures. The old bench ran under ``signoff sim`` on the schematic of commit 958048a, and the reltol comparison was a deck outside the project on the same netlist. ``signoff sim signoff/banba_sky130.toml tc --schematic`` at that commit gives 25.4 to 31.5 ppm/C at seven corners, 31.5 of them at fs_cold_3v6_rhigh.
    * - 21
      - Headroom held at nine points while the sweeps reach worse ones
      - The tc sweep at ss_cold_2v0_rlow ends at ss, 2.0 V, 125 C with low resistors, and the line sweep at ss_hot passes through ss, 2.0 V, 125 C with high resistors, where the mirror's VSG is largest.
@@ -162,6 +162,66 @@ Findings
      - In part. ``size`` takes the least MN5 degeneration first (20 mV at tt) and lowers the tail current and raises C_X until the ``loop`` bench gives 50 degrees at every corner within the area limit. The resized block runs its tail at 0.05 of the branch with 12.4 pF in seven units, and the ``loop`` bench reads 50.1 to 67.7 degrees. The ``dc`` bench prints MN5's VDS (285 mV at least) and the tail's VSD (206 mV at least) at every corner, held by the project rows ``mn5_vds`` and ``tail_vsd``. Those rows are printed and gate nothing until the block is laid out, because the locked pending list has no room for a new row before its layout exists, and the test ``headroom-rows-schematic`` holds the schematic to them meanwhile. Not built yet: the ``startup`` bench, which must show that X is charged in time.
 
 The figures of the resized block in findings 18 to 23 and in case 2 below come from ``signoff run signoff/banba_sky130.toml`` at commit f572af5, and the sizes and headroom margins from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` at the same commit. The figures of ``mirlaw check`` in findings 1, 7, 10 and 17 and in case 3 come from ``bin/mirlaw check -kit sky130A -from build/signoff/banba_sky130`` after that run.
+
+Round four: the loop for the start-up
+=====================================
+
+The resized block met every row on the schematic except the three start-up rows, and a fourth round measured what bounds its settling (findings 24 to 30). This round's change makes the loop faster inside the headroom and the area, with ``size`` choosing every value. The start-up circuit itself is not redesigned yet, so the start-up rows stay on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 24
+     - The loop, not the start-up devices alone, bounds the settling
+     - With the tail at 0.05 of the branch and 12.4 pF of C_X the start-up settled in 146 to 200 us at every corner, and 79 of 80 Monte Carlo cases missed. The G pole cost only 11 to 16 degrees, so a larger tail at fixed C_X lost margin to the load node Y and the tail's bias path.
+     - high
+     - MPD is one short device, the tail grows with C_X, and ``size`` judges each choice by the ``loop``, ``tc`` and ``dc`` benches at every corner.
+     - In part. ``size`` now tries tails of 0.25 to 0.05 of the branch and keeps 0.15 with 14.8 pF. The ``loop`` bench reads 51.4 to 66.8 degrees and 7.60 to 25.45 kHz, and ``tc`` reads 18.9 to 22.4 ppm/C at the nine corners. The start-up circuit is the next step, so startup_time, zero_state and zero_state_mc stay open. Tests: ``signoff-sim-every-corner``, ``signoff-sim-missing-corner``, ``signoff-sim-missing-figure`` and ``loop-check-missing-corner`` (a second stage with one corner missing is refused), and ``centre-tc-missing-factor``.
+   * - 25
+     - The tail that ``size`` could choose was bound by a k set at one current
+     - k came from the pair's VSG at one current at ss_cold with exactly 0.15 V left for the tail, so a tail of 0.25 failed by 10 mV and 0.1 by 11 mV, and ``size`` returned 0.05.
+     - high
+     - k is recomputed from the pair's VSG at each candidate tail at the worst of the 15 points, and the split is redone with it.
+     - In part. The chosen tail of 0.15 runs at k = 0.86, and the tail keeps 192 mV at ss_cold_2v0_rlow (``dc`` bench). Tests: ``tap-ratio-step`` (k falls by one step 0.1 mV past a bound, at either point), ``tap-ratio-worst-point``, ``tap-ratio-too-low``, ``tap-ratio-missing`` and ``tap-ratio-values``. Not built yet: the refusal of a stage whose start-up fails, which needs the start-up circuit.
+   * - 26
+     - C_X could not grow inside the area row
+     - At 1.7 fF/um2 of footprint only 12 to 13 pF fits over the resistor array, and 26 pF would have taken the estimate to 52,571 um2.
+     - high
+     - C_X is drawn in both MIM layers on one footprint, and the area estimate counts it at 2.8 fF/um2.
+     - In part. The cap array's netlist types out both devices of each unit with met4 on VSS, and the estimate is 45,986 um2 with C_X over the resistors. Tests: ``capacitor-units``, ``capacitor-units-exact``, ``capacitor-netlist-stacked`` and ``area-hand`` (C_X over and beyond the resistors against a hand sum). Not built yet: the drawn cell and the area row on a layout.
+   * - 27
+     - The VREF band let a false state through
+     - The benches took VREF from 0.30 to 0.90 V, so the false low-current state at 0.31 V passed, and the half-width MP3 fault at about 0.30 V sat on the band's edge.
+     - high
+     - Every bench, the loop bench included, judges the core by node voltages: the drop across R0 at least half of VT ln 8 at the run's temperature, and AT within 20 mV of BT. The ``startup`` bench keeps its own 10 % rule.
+     - Closed for the benches. Tests: ``bench-dc-core-drop`` (28 mV passes, 26 mV fails at 27 C), ``bench-tc-core-drop`` (a fixed 30 mV drop fails from 65 C up), ``bench-psrr-core-drop``, ``bench-dc-core-inputs`` (19 and 21 mV in both signs), ``bench-dc-slow-zone``, ``bench-dc-core-unreadable``, ``bench-dc-mp3-half`` (MP3 at half width gives VREF of about 0.30 V with status 0), and ``loop-core-real``, ``loop-core-false`` and ``loop-core-no-e2``. The ``check`` decks use the same guard. Not built yet: the ``half_width_mirror`` fault entry, which comes with the block layout.
+   * - 28
+     - A short device on G does not carry its width ratio
+     - A 0.56/2 um MPD carried 9.5 to 11.5 times one mirror finger's current against a W/L ratio of 6.2, so RS5 sized from the ratio dropped about 110 mV instead of 20 mV.
+     - medium
+     - MPD's width is set for its current at tt from the point deck, and RS5 for its drop at MPD's highest current over the 15 points. MSC and MSH keep the mirror's stacked form.
+     - Closed for MPD. The chosen MPD is 0.53/2 um, 2.50 uA at its highest point, with RS5 at 8.0 kOhm. Test: ``mpd-current-points`` (the committed design's current at tt within 5 % of 2 uA, and the drop at the highest point within 1 % of 20 mV). Not built yet: the release point against the turning current, which comes with the start-up circuit.
+   * - 29
+     - CI cannot reuse the search
+     - CI starts from a clean checkout, so the test that regenerates ``size``'s output reruns the whole search.
+     - medium
+     - Replay committed bench results keyed by a hash of each deck.
+     - Open. The search now takes 5.5 min on eight cores (17.9 CPU-minutes of user time), against 4.8 min before. The replay is not built.
+   * - 30
+     - Start-up aids alone cannot meet 100 us under the area cap
+     - At 12.4 pF and the small tail the hot corners' unity-gain frequency was 2.8 to 3.6 kHz, and a release 10 to 50 % away took 115 to 190 us of linear settling.
+     - high
+     - The loop must reach about 8 kHz at every corner, so C_X and the tail grow together, and the TC cost of the second stage is held by keeping X at Y.
+     - In part. MN5's width is interpolated so that X sits at Y at tt, and X - Y stays within 13 mV over the ``tc`` sweep from -40 to 125 C at tt, ss_cold, ff_hot, fs_cold_3v6_rhigh and ss_cold_2v0_rlow (node voltages of the sign-off run's ``tc`` decks). A load of fewer segments lowers Y where the pair's drains lack headroom, a new rule (``pair_drain``) keeps five thermal voltages there, and the load's share of the split is priced again. The slowest corner is ff_hot_2v0_rhigh at 7.60 kHz, so the start-up budget (release at 30 us with 30 % error, then settling to 1 %) is 101.3 us there and 96.9 us at ss_hot, and the 8 kHz target is missed (``loop-ugf-every-corner``, listed as ``mirlaw:miss:loop-ugf-every-corner``). Tails of 0.25 and 0.2 needed a four-segment load whose split passed 50,000 um2 (53,673 and 53,443 um2). Tests: ``headroom-pair-drain``, ``headroom-pair-drain-thermal``, ``headroom-pair-drain-no-temp``, ``mn5-crossing``, ``mn5-crossing-short``, ``startup-budget-hand``, ``worst-figure-orders`` and ``worst-figure-missing``.
+
+The figures of this round come from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` and ``signoff run signoff/banba_sky130.toml`` on the tree committed as COMMIT. On that run the start-up, unchanged, settles within 100 us at tt, ff_hot and fs_cold_3v6_rhigh in both cases and misses at the other six corners, and VREF still peaks at up to 3.29 V.
 
 Cases from a second review
 ==========================

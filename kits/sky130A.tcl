@@ -83,7 +83,7 @@ dict create \
         nfet nfet_g5v0d10v5
         bipolar pnp_05v5
         resistor res_xhigh_po
-        capacitor {subckt sky130_fd_pr__cap_mim_m3_1 density 2.0 side_max 30 pitch 2.0}
+        capacitor {subckt sky130_fd_pr__cap_mim_m3_1 stacked sky130_fd_pr__cap_mim_m3_2 density 2.0 side_max 30 footprint_density 2.8}
         cox 2.94
         segment 20.0
         segments {1 2 3 4}
@@ -101,9 +101,14 @@ dict create \
         load_width_max 20.0
         tail_headroom 0.15
         tail_ratio 0.25
-        tail_ratios {0.25 0.1 0.05 0.025}
-        mpd_share 0.5
-        rs5_drops {0.02 0.05 0.1 0.2}
+        tail_ratios {0.25 0.2 0.15 0.1 0.05}
+        mpd_current 2.0e-6
+        mn5_widths {4 6 8 10 12 15 20 25 30 40 50 67.3}
+        load_widening 6
+        ugf_min 8000
+        tc_max 25
+        startup_release {time 30e-6 error 0.3}
+        rs5_drop 0.02
         load_segments {1 2 4 6}
         phase_margin 50
         densities {mos 3.25 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
@@ -112,9 +117,8 @@ dict create \
         drop_min 0.05
         drop_max 0.2
         release 0.75
-        nodeset {g vdd-1.65 x 0.8 y 1.0 a 0.72 b 0.72 at 0.65 bt 0.65 e2 0.68 t 1.7 s5 0.02 tb vdd-1.0 nb 0.8 sn 1.4 sd 0 su1 vdd-0.8 su2 vdd-0.4 sh 1.4}
-        nodeset_slopes {a -0.0019 b -0.0019 at -0.0017 bt -0.0017 e2 -0.0021 t -0.0038 y -0.0012 x -0.0017 nb -0.0016 tb 0.002 sh -0.0012 sn -0.0004}
-        cx_max 12
+        nodeset {g vdd-1.6 x 0.93 y 0.935 a 0.707 b 0.707 at 0.608 bt 0.608 e2 0.657 t 1.63 s5 0.017 tb vdd-1.0 nb 0.778 sn 1.4 sd 0 su1 vdd-0.8 su2 vdd-0.4 sh 1.4}
+        nodeset_slopes {a -0.00197 b -0.00197 at -0.00168 bt -0.00168 e2 -0.00213 t -0.0036 y -0.0011 x -0.0011 nb -0.0016 tb 0.0019 sh -0.0012 sn -0.0004}
         attribute_suffix sky130
         bipolar_pitch 7.10
         fixed {
@@ -122,6 +126,7 @@ dict create \
             tail_bias {width 20 length 4}
             bias_sink {width 4 length 4}
             mn5 {width 67.3 length 4}
+            mpd {width 0.56 length 2}
             sense_switch {width 2 length 1}
             pull_down {width 1 length 1}
             pull_up {width 0.42 length 20}

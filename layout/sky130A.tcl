@@ -37,4 +37,5 @@ set mirlaw::netlist_devices [dict create \
     pfet sky130_fd_pr__pfet_g5v0d10v5 \
     nfet sky130_fd_pr__nfet_g5v0d10v5 \
     capacitor sky130_fd_pr__cap_mim_m3_1 \
+    capacitor_stacked sky130_fd_pr__cap_mim_m3_2 \
 ]

@@ -2,7 +2,9 @@
 # Every device of the block at the density measured on a landed cell (the
 # MOS density on the mirror cell, the bipolar density on bjt_array), the
 # resistors at an allowance for their dummies and spacing, C_X over the
-# resistor array where it fits there, and a share for routing.
+# resistor array where it fits there at the footprint density of a stacked
+# probe array (2.8 fF/um2 through signoff's drc, lvs and pex), and a share
+# for routing.
 
 proc mirlaw::area_estimate {kit design} {
     set block [dict get $kit block]
@@ -15,8 +17,8 @@ proc mirlaw::area_estimate {kit design} {
     # Gate areas
     set parts [dict create]
     dict set parts mirror [expr {3 * [dict get $mirror width] * $stack}]
-    dict set parts "MPD, MPL and start-up copies" [expr {([dict get $design mpd_width] + [dict get $design mpl_width] \
-        + [dict get $design msc_width] + [dict get $design msh_width]) * $stack}]
+    dict set parts "MPD, MPL and start-up copies" [expr {[dict get $design mpd width] * [dict get $design mpd length] \
+        + ([dict get $design mpl_width] + [dict get $design msc_width] + [dict get $design msh_width]) * $stack}]
     dict set parts pair [expr {2 * [dict get $design pair width] * [dict get $design pair length]}]
     set load [dict get $design load]
     dict set parts load [expr {2 * [dict get $load width] * [dict get $load length] * [dict get $load segments]}]
@@ -54,7 +56,7 @@ proc mirlaw::area_estimate {kit design} {
     set resistors [expr {[dict get $densities resistor] * $resistors}]
     dict set estimate resistors $resistors
     set cx [dict get $design cx]
-    set capacitor [expr {[dict get $cx units] * ([dict get $cx side] + [dict get $block capacitor pitch]) ** 2}]
+    set capacitor [expr {[dict get $cx capacitance] / ([dict get $block capacitor footprint_density] * 1e-15)}]
     set over [expr {$capacitor <= $resistors}]
     dict set estimate C_X [expr {$over ? 0.0 : $capacitor - $resistors}]
 

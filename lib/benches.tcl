@@ -2,8 +2,9 @@
 # The xhigh_po model turns to negative resistance at large voltages, so an
 # operating point can land on a false solution with nets far outside the
 # rails. Every point that a bench solves is held net by net between -0.1 V
-# and the supply plus 0.1 V. A point outside is solved again by source
-# stepping, and a point still outside gives no figure.
+# and the supply plus 0.1 V, and the core must be in its real state. A
+# point that fails either is solved again by source stepping, and a point
+# that still fails gives no figure.
 
 namespace eval mirlaw {
     # Nets of the block that the benches hold within the rails
@@ -26,14 +27,18 @@ proc mirlaw::rails_count {voltages supply} {
 # stepping under the kit's hsa mode ended on B at 3.19 V at
 # ss_cold_2v0_rlow and 2.2 V, where source stepping found the true point.
 # With keep, a solve that needed a retry keeps its settings, so that an ac
-# or noise analysis after it linearises around the same point.
+# or noise analysis after it linearises around the same point. out is set
+# to 1 before each count, because ngspice goes on past a count that it
+# cannot evaluate (a missing net, an unset variable) and would otherwise
+# take the point for good.
 proc mirlaw::guarded_op {voltages supply {keep 0} {extra ""}} {
     set count [rails_count $voltages $supply]
     if {$extra ne ""} {
         append count " + $extra"
     }
-    set text "op\nlet out = $count\nif out > 0\noptran 0 1 1 1e-12 1e-11 0\noption gmin=1e-15\nop\nlet out = $count\n"
-    append text "if out > 0\noption gmin=1e-12 gminsteps=0\nop\nlet out = $count\nend\n"
+    set measure "let out = 1\nlet out = $count\n"
+    set text "op\n${measure}if out > 0\noptran 0 1 1 1e-12 1e-11 0\noption gmin=1e-15\nop\n$measure"
+    append text "if out > 0\noption gmin=1e-12 gminsteps=0\nop\n${measure}end\n"
     if {!$keep} {
         append text "option gmin=1e-12 gminsteps=10\n"
     }
@@ -41,16 +46,31 @@ proc mirlaw::guarded_op {voltages supply {keep 0} {extra ""}} {
     return $text
 }
 
-# VREF far from its design value marks a point of no real state, such as
-# the zero-current state.
+# VREF far from its design value marks a point of no real state, for the
+# headroom deck with its ideal amplifier. The benches judge the block by
+# its core instead, because a false low-current state sat at VREF 0.31 V,
+# inside this band.
 proc mirlaw::vref_band {vref} {
     return "(v(vref) lt [expr {0.5 * $vref}]) + (v(vref) gt [expr {1.5 * $vref}])"
+}
+
+# An ngspice expression that counts the ways the core is off its real
+# state, from node voltages alone so that it holds on an extracted
+# netlist: the drop across R0 below half of VT ln 8 at the temperature in
+# C (a number or a control variable), or the amplifier's inputs more than
+# 20 mV apart. The real state drops the whole VT ln 8, 54 mV at 27 C.
+proc mirlaw::core_state {instance temperature} {
+    set per_kelvin [expr {0.5 * log(8.0) * 8.617333e-5}]
+    set drop "(v($instance.b) - v($instance.e2))"
+    set inputs "abs(v($instance.at) - v($instance.bt))"
+    return "($drop lt $per_kelvin * ($temperature + 273.15)) + ($inputs gt 0.02)"
 }
 
 # A guarded operating point that the bench cannot do without.
 proc mirlaw::required_op {voltages supply {keep 0} {extra ""}} {
     set text [guarded_op $voltages $supply $keep $extra]
-    append text "if out > 0\necho mirlaw: the operating point stays outside the rails\nquit 1\nend\n"
+    set reason [expr {$extra eq "" ? "outside the rails" : "outside the rails or off the real state"}]
+    append text "if out > 0\necho mirlaw: the operating point stays $reason\nquit 1\nend\n"
     return $text
 }
 
@@ -102,7 +122,7 @@ proc mirlaw::nodeset_line {instance guesses {slopes ""} {factor ""}} {
 
 proc mirlaw::bench_dc {instance voltages supply vref} {
     set text [rails_setup]
-    append text [required_op $voltages $supply 0 [vref_band $vref]]
+    append text [required_op $voltages $supply 0 [core_state $instance \$temp]]
     append text "let vref = v(vref)\nlet vref_err_pct = (v(vref) / $vref - 1) * 100\nlet idd_ua = -i(vdd) * 1e6\n"
     append text "print vref vref_err_pct idd_ua\n"
 
@@ -117,28 +137,28 @@ proc mirlaw::bench_dc {instance voltages supply vref} {
 # Box method over -40 to 125 C in 5 C steps. The node guesses follow the
 # temperature through tguess; reset takes its new value and clears the
 # control options, which are set again.
-proc mirlaw::bench_tc {voltages supply vref} {
+proc mirlaw::bench_tc {instance voltages supply} {
     set temperatures {}
     for {set temperature -40} {$temperature <= 125} {incr temperature 5} {
         lappend temperatures $temperature
     }
     set text "set num_threads=1\n"
-    append text [temperature_sweep $voltages $supply $vref $temperatures]
+    append text [temperature_sweep $instance $voltages $supply $temperatures]
     append text "if bad > 0\nquit 1\nend\n"
     append text "let tc_ppm = (maximum(vrefs) - minimum(vrefs)) / mean(vrefs) / 165 * 1e6\nprint tc_ppm\n"
     return $text
 }
 
 # One guarded operating point per temperature into vrefs, with the count of
-# points outside the rails in bad. A body given as extra runs before each
-# point's reset.
-proc mirlaw::temperature_sweep {voltages supply vref temperatures {extra ""}} {
+# points outside the rails or off the real state of the core in bad. A
+# body given as extra runs before each point's reset.
+proc mirlaw::temperature_sweep {instance voltages supply temperatures {extra ""}} {
     set text "let vrefs = vector([llength $temperatures])\nlet index = 0\nlet bad = 0\n"
     append text "foreach temperature $temperatures\n${extra}alterparam tguess = \$temperature\nreset\n"
     append text [rails_setup]
     append text "option temp = \$temperature\n"
-    append text [guarded_op $voltages $supply 0 [vref_band $vref]]
-    append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$temperature C\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
+    append text [guarded_op $voltages $supply 0 [core_state $instance \$temperature]]
+    append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails or off the real state of the core at \$temperature C\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
     append text "let index = index + 1\nend\n"
     return $text
 }
@@ -150,14 +170,14 @@ proc mirlaw::temperature_sweep {voltages supply vref temperatures {extra ""}} {
 # in a few hundred stopped on an overflow in the resistor model, so the
 # sweep takes 17 points: VREF is smooth in the supply, and at 20 mV steps
 # the figures agreed to 0.1 uV/V where both ran.
-proc mirlaw::bench_line {voltages vref} {
+proc mirlaw::bench_line {instance voltages} {
     set points 17
     set text "set num_threads=1\n"
     append text "let vrefs = vector($points)\nlet index = 0\nlet bad = 0\n"
     append text "while index < $points\nlet supply = 2.0 + 0.1 * index\nalterparam vdd = \$&supply\nreset\n"
     append text [rails_setup 0]
-    append text [guarded_op $voltages supply 0 [vref_band $vref]]
-    append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails at \$&supply V\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
+    append text [guarded_op $voltages supply 0 [core_state $instance \$temp]]
+    append text "if out > 0\nlet bad = bad + 1\necho mirlaw: outside the rails or off the real state of the core at \$&supply V\nelse\nlet vrefs\[index\] = v(vref)\nend\n"
     append text "let index = index + 1\nend\n"
     append text "if bad > 0\nquit 1\nend\n"
     append text "let reg_mv_per_v = (maximum(vrefs) - minimum(vrefs)) / 1.6 * 1e3\nprint reg_mv_per_v\n"
@@ -204,24 +224,24 @@ proc mirlaw::bench_startup {voltages supply vref {step 0.1u}} {
 # A small-signal bench: the analysis around a guarded operating point,
 # whose solver settings it keeps, and one figure that must lie above a
 # floor. A nan fails the comparison too.
-proc mirlaw::small_signal_bench {voltages supply vref analysis figure floor message} {
+proc mirlaw::small_signal_bench {instance voltages supply analysis figure floor message} {
     set text [rails_setup]
-    append text [required_op $voltages $supply 1 [vref_band $vref]]
+    append text [required_op $voltages $supply 1 [core_state $instance \$temp]]
     append text "$analysis\nif $figure > $floor\nprint $figure\nelse\necho mirlaw: $message\nquit 1\nend\n"
     return $text
 }
 
 # VREF against an ac source of 1 V on the supply, at 1 kHz.
-proc mirlaw::bench_psrr {voltages supply vref} {
-    return [small_signal_bench $voltages $supply $vref "ac lin 1 1e3 1e3\nlet psrr_1k_db = -db(v(vref))" \
+proc mirlaw::bench_psrr {instance voltages supply} {
+    return [small_signal_bench $instance $voltages $supply "ac lin 1 1e3 1e3\nlet psrr_1k_db = -db(v(vref))" \
         psrr_1k_db -1e3 "no supply rejection figure"]
 }
 
 # Output noise at VREF integrated from 0.1 to 10 Hz. The kit can give a
 # device negative thermal noise, so a figure that is not a positive number
 # voids the run.
-proc mirlaw::bench_noise {voltages supply vref} {
-    return [small_signal_bench $voltages $supply $vref \
+proc mirlaw::bench_noise {instance voltages supply} {
+    return [small_signal_bench $instance $voltages $supply \
         "noise v(vref) vdd dec 20 0.1 10\nsetplot noise2\nlet vn_uvrms = onoise_total * 1e6" \
         vn_uvrms 0 "output noise is not a positive number"]
 }

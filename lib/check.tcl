@@ -446,7 +446,7 @@ proc mirlaw::sensitivity_proof {kit design folder} {
         [file join $folder core] core]
     set tool [dict get $core sensitivity]
     set tool [dict merge $tool [load_sensitivities $kit $design [dict get $tool voff] [file join $folder core]]]
-    set measured [block_sensitivities $kit $design [file join $folder block]]
+    set measured [block_sensitivities $kit [file join $folder block]]
 
     puts "  sensitivities at tt (% per %, gate steps % per mV), tool against the block:"
     set misses {}
@@ -472,22 +472,22 @@ proc mirlaw::sensitivity_proof {kit design folder} {
 
 # The block's response, one operating point per source. The sources are
 # spread over four decks that run side by side.
-proc mirlaw::block_sensitivities {kit design folder} {
+proc mirlaw::block_sensitivities {kit folder} {
     set block [perturbed_block $kit]
     set sources [dict get $block sources]
     set head [check_deck_head $kit $block "sensitivities of the block at tt"]
     set voltages [bench_voltages xdut $mirlaw::block_nets vref]
-    set band [vref_band [dict get $design vref]]
+    set core [core_state xdut \$temp]
     set chunks 4
     set decks [dict create]
     for {set chunk 0} {$chunk < $chunks} {incr chunk} {
-        set deck "$head.control\n[rails_setup][required_op $voltages v(vdd) 0 $band]echo mirlaw base \$&v(vref)\n"
+        set deck "$head.control\n[rails_setup][required_op $voltages v(vdd) 0 $core]echo mirlaw base \$&v(vref)\n"
         foreach source [lrange $sources 0 end] {
             if {[lsearch -exact $sources $source] % $chunks != $chunk} {
                 continue
             }
             lassign $source key parameter step
-            append deck "alterparam $parameter = $step\nreset\n[rails_setup][guarded_op $voltages v(vdd) 0 $band]"
+            append deck "alterparam $parameter = $step\nreset\n[rails_setup][guarded_op $voltages v(vdd) 0 $core]"
             append deck "if out > 0\necho mirlaw outside $key\nelse\necho mirlaw step $key \$&v(vref)\nend\n"
             append deck "alterparam $parameter = 0\n"
         }
@@ -502,7 +502,7 @@ proc mirlaw::block_sensitivities {kit design folder} {
             if {[regexp {^mirlaw base (\S+)$} $line -> value]} {
                 set base $value
             } elseif {[regexp {^mirlaw outside (\S+)$} $line -> key]} {
-                error "the block left the rails under $key"
+                error "the block left the rails or the real state of the core under $key"
             } elseif {[regexp {^mirlaw step (\S+) (\S+)$} $line -> key value]} {
                 if {$base eq "" || ![is_number $value]} {
                     error "deck $name gave no reference voltage for $key"
@@ -529,7 +529,7 @@ proc mirlaw::ratio_proof {kit design folder} {
     set resistors [dict get $design resistors]
     set nominal [expr {([dict get $resistors rat resistance] + [dict get $resistors rab resistance]) \
         / [dict get $resistors r0 resistance]}]
-    set sweep [ratio_sweep $kit $design [file join $folder ratio]]
+    set sweep [ratio_sweep $kit [file join $folder ratio]]
     lassign [sweep_minimum $sweep] factor least
     set ratio [expr {$factor * $nominal}]
     set predicted [dict get $design hand zero_tc]
@@ -539,7 +539,7 @@ proc mirlaw::ratio_proof {kit design folder} {
     return [dict create pass $pass figure [format "predicted %.3f against %.3f" $predicted $ratio]]
 }
 
-proc mirlaw::ratio_sweep {kit design folder} {
+proc mirlaw::ratio_sweep {kit folder} {
     set block [perturbed_block $kit]
     set deck [check_deck_head $kit $block "ratio sweep of the block at tt"]
     set voltages [bench_voltages xdut $mirlaw::block_nets vref]
@@ -552,7 +552,7 @@ proc mirlaw::ratio_sweep {kit design folder} {
         lappend temperatures $temperature
     }
     append deck ".control\nset num_threads=1\nforeach factor $factors\n"
-    append deck [temperature_sweep $voltages v(vdd) [dict get $design vref] $temperatures "alterparam fra = \$factor\n"]
+    append deck [temperature_sweep xdut $voltages v(vdd) $temperatures "alterparam fra = \$factor\n"]
     append deck "if bad > 0\necho mirlaw outside \$factor\nelse\n"
     append deck "let tc = (maximum(vrefs) - minimum(vrefs)) / mean(vrefs) / 165 * 1e6\necho mirlaw ratio \$factor \$&tc\nend\nend\n"
     append deck "quit\n.endc\n.end\n"
@@ -560,7 +560,7 @@ proc mirlaw::ratio_sweep {kit design folder} {
     set sweep {}
     foreach line $lines {
         if {[regexp {^mirlaw outside (\S+)$} $line -> factor]} {
-            error "the block left the rails in the ratio sweep at $factor"
+            error "the block left the rails or the real state of the core in the ratio sweep at $factor"
         } elseif {[regexp {^mirlaw ratio (\S+) (\S+)$} $line -> factor tc]} {
             if {![is_number $tc]} {
                 error "the ratio sweep gave '$tc' at $factor"

@@ -9,6 +9,7 @@ namespace eval mirlaw {
         startup_copies 0.05
         mn5_vds 0.15
         tail_vsd 0.15
+        pair_drain 0.05
     }
 }
 
@@ -28,6 +29,17 @@ proc mirlaw::headroom_margins {values} {
     dict set margins input_stack [expr {$vdd - ($at + $vsg_pair + $vdsat_tail + 0.05)}]
     dict set margins mn5_vds [expr {$g - $s5 - 0.15}]
     dict set margins tail_vsd [expr {$vdd - $tail - 0.15}]
+
+    # The pair's drains sit at the load's VGS (Y) and at MN5's gate (X). In
+    # weak inversion the model's VDSAT reads low: at fs, 2.0 V and 125 C
+    # VREF rose by 0.4 % with T - Y at 4.2 thermal voltages, and by 0.08 %
+    # at 5.6, so the pair also keeps five thermal voltages.
+    if {![dict exists $values temp] || ![string is double -strict [dict get $values temp]]} {
+        error "the point deck gave no temp"
+    }
+    set thermal [expr {8.617333e-5 * ([dict get $values temp] + 273.15)}]
+    set drain [expr {max($x, $y)}]
+    dict set margins pair_drain [expr {$tail - $drain - max([dict get $values vdsat_pair] + 0.05, 5 * $thermal)}]
 
     # Saturation of every held device, a stack at its drain-side segment
     set devices [dict create]
@@ -134,10 +146,11 @@ proc mirlaw::point_deck {kit design point} {
     append deck [core_lines $kit $design $vdd]
 
     # MPD, and MN5 with its degeneration at MPD's current
+    set mpd [dict get $design mpd]
     append deck "vspd vdd spd 0\n"
-    append deck [chain_lines $kit pfet mpd g g spd vdd [dict get $design mpd_width] $segment $segments]
+    append deck [chain_lines $kit pfet mpd g g spd vdd [dict get $mpd width] [dict get $mpd length] 1]
     append deck "fmpdb mpdb 0 vspd 1.01\n"
-    append deck [chain_lines $kit pfet mpdb mpdb mpdb vdd vdd [dict get $design mpd_width] $segment $segments]
+    append deck [chain_lines $kit pfet mpdb mpdb mpdb vdd vdd [dict get $mpd width] [dict get $mpd length] 1]
     set rs5 [dict get $design rs5]
     set linear [dict get $block linear_resistor subckt]
     foreach suffix {a b} gain {1.0 1.01} {
@@ -254,8 +267,10 @@ proc mirlaw::point_values {lines name} {
 # Every point of the lock: values and margins, by point name.
 proc mirlaw::headroom_check {kit design points folder} {
     set decks [dict create]
+    set temperatures [dict create]
     foreach point $points {
         dict set decks [dict get $point name] [point_deck $kit $design $point]
+        dict set temperatures [dict get $point name] [dict get $point temp]
     }
     set outputs [run_decks $kit $folder $decks]
     set result [dict create]
@@ -264,6 +279,7 @@ proc mirlaw::headroom_check {kit design points folder} {
         if {abs([dict get $values vref] / [dict get $design vref] - 1.0) > 0.2} {
             error "the point deck $name did not find the core's operating point (VREF [dict get $values vref] V)"
         }
+        dict set values temp [dict get $temperatures $name]
         dict set result $name [dict create values $values margins [headroom_margins $values]]
     }
     return $result

@@ -209,8 +209,10 @@ proc mirlaw::loop::cell_nets {text cell} {
 }
 
 # The probe deck: the cut cell fed from {vdd}, the probe between NET and
-# NET_loop, a guarded operating point, and the two ac runs written out.
-proc mirlaw::loop::deck {header text cell net guesses} {
+# NET_loop, a guarded operating point, and the two ac runs written out. A
+# guard, an ngspice expression on nets v(xdut.NET) of the cell such as
+# mirlaw::core_state gives, counts as failures of the operating point too.
+proc mirlaw::loop::deck {header text cell net guesses {guard ""}} {
     set cell [string tolower $cell]
     set net [string tolower $net]
     set subckts [subckts [lines $text]]
@@ -239,6 +241,11 @@ proc mirlaw::loop::deck {header text cell net guesses} {
             lappend voltages "v(xdut.$node)"
         }
     }
+    foreach {- node} [regexp -all -inline {v\(xdut\.(\w+)\)} [string tolower $guard]] {
+        if {"v(xdut.$node)" ni $voltages} {
+            error "$cell has no net $node, which the guard of the operating point reads"
+        }
+    }
     set nodesets {}
     dict for {node value} $guesses {
         if {$node eq $net} {
@@ -261,7 +268,7 @@ proc mirlaw::loop::deck {header text cell net guesses} {
         append deck ".nodeset [join $nodesets]\n"
     }
     append deck ".control\n[mirlaw::rails_setup]"
-    append deck [mirlaw::required_op $voltages v(vdd) 1]
+    append deck [mirlaw::required_op $voltages v(vdd) 1 $guard]
     append deck "ac dec 40 0.01 1e9\nwrdata voltage.txt v($net) v(${net}_loop)\n"
     append deck "alter @vprobe\[acmag\] = 0\nalter @iprobe\[acmag\] = 1\n"
     append deck "ac dec 40 0.01 1e9\nwrdata current.txt vprobe#branch\nquit 0\n.endc\n.end\n"
@@ -392,7 +399,7 @@ proc mirlaw::loop::read_columns {path count} {
 }
 
 # The whole bench: cut, simulate, combine. Returns the margins.
-proc mirlaw::loop::probe {kit header netlist cell net folder} {
+proc mirlaw::loop::probe {kit header netlist cell net folder {guard ""}} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
@@ -401,7 +408,7 @@ proc mirlaw::loop::probe {kit header netlist cell net folder} {
     if {[dict exists $kit block nodeset]} {
         set guesses [dict get $kit block nodeset]
     }
-    return [probe_deck $kit [deck $header [cut $text $cell $net $drive] $cell $net $guesses] $folder]
+    return [probe_deck $kit [deck $header [cut $text $cell $net $drive] $cell $net $guesses $guard] $folder]
 }
 
 # Runs a probe deck and combines its two ac runs. Any error line of

@@ -35,10 +35,12 @@ proc mirlaw::report {kit spec hand design check area} {
         puts [format "    %-8s %.3f %.0f" $name [dict get $part sigma] [dict get $part device_area]]
     }
     puts [format "  predicted sigma(VREF) %.3f %% (target %s %%)" [dict get $design predicted] [dict get $spec sigma_pct]]
-    puts [format "  MPD %.2f uA, tail %.3f of the branch, MN5 %s/%s um with %.0f kOhm (%.0f mV at tt), C_X %.1f pF as %d units of %.2f um" \
-        [expr {[dict get $design mpd_current] * 1e6}] [dict get $design tail_ratio] [dict get $design mn5 width] \
-        [dict get $design mn5 length] [expr {[dict get $design rs5 resistance] / 1e3}] [expr {[dict get $design rs5_drop] * 1e3}] \
-        [expr {[dict get $design cx capacitance] * 1e12}] [dict get $design cx units] [dict get $design cx side]]
+    puts [format "  MPD %s/%s um (%.2f uA at most), tail %.3f of the branch, MN5 %s/%s um with %.1f kOhm (%.0f mV at MPD's highest current)" \
+        [dict get $design mpd width] [dict get $design mpd length] [expr {[dict get $design mpd_current] * 1e6}] \
+        [dict get $design tail_ratio] [dict get $design mn5 width] [dict get $design mn5 length] \
+        [expr {[dict get $design rs5 resistance] / 1e3}] [expr {[dict get $design rs5_drop] * 1e3}]]
+    puts [format "  C_X %.1f pF as %d units of %.2f um in %d MIM layers" [expr {[dict get $design cx capacitance] * 1e12}] \
+        [dict get $design cx units] [dict get $design cx side] [dict get $design cx layers]]
     set values [dict get $check tt values]
     set gm5 [expr {[dict get $values gm_id_mn5] * [dict get $values mpd_current]}]
     set gm_d [expr {[dict get $values gm_id_mpd] * [dict get $values mpd_current]}]
@@ -56,9 +58,18 @@ proc mirlaw::report {kit spec hand design check area} {
     foreach attempt [dict get $design attempts] {
         puts "    $attempt"
     }
-    puts "  loop bench (phase margin in deg, loop gain in dB):"
+    puts "  loop bench and start-up budget (margin in deg, gain in dB, unity gain in kHz, tau and settling in us):"
     dict for {corner figures} [dict get $design loop] {
-        puts [format "    %-18s %6.1f %6.1f" $corner [dict get $figures pm_deg] [dict get $figures gain_db]]
+        set budget [dict get $design budget $corner]
+        puts [format "    %-18s %6.1f %6.1f %7.2f %6.1f %6.1f" $corner [dict get $figures pm_deg] [dict get $figures gain_db] \
+            [expr {[dict get $figures ugf_hz] / 1e3}] [dict get $budget tau_us] [dict get $budget settle_us]]
+    }
+    if {[dict exists $design corners]} {
+        puts "  tc and dc benches (TC in ppm/C, VREF in V, supply in uA, MN5 VDS and tail VSD in mV):"
+        dict for {corner figures} [dict get $design corners] {
+            puts [format "    %-18s %6.1f %7.4f %6.2f %6.0f %6.0f" $corner [dict get $figures tc_ppm] [dict get $figures vref] \
+                [dict get $figures idd_ua] [dict get $figures mn5_vds_mv] [dict get $figures tail_vsd_mv]]
+        }
     }
     puts "  headroom at 2.0 V, worst margin of each rule (mV) and its point:"
     dict for {rule worst} [headroom_summary $check] {

@@ -29,15 +29,16 @@ proc mirlaw::size {args} {
 
     set design [choose_mirror $kit $spec $hand $design $points $folder]
     set design [choose_amplifier $kit $spec $hand $design $points $corners $folder]
-    set design [centre_tc $kit $spec $hand $design [file join $folder tc]]
-    set design [centre_vref $kit $spec $hand $design [file join $folder final]]
-    dict set design loop [loop_check $kit $design [file join $folder final]]
+    set hand [dict get $design hand]
+    set names [lmap corner $corners {dict get $corner name}]
+    dict set design loop [loop_check $kit $design [file join $folder final] $names]
+    dict unset design headroom
     dict set design load_sensitivities [load_sensitivities $kit $design \
         [dict get $design sensitivities voff] [file join $folder final]]
-    dict set design hand $hand
     if {[lindex [worst_margin [dict get $design loop]] 1] < [dict get $kit block phase_margin]} {
         error "the phase margin fell below [dict get $kit block phase_margin] degrees after R0 and R3 were set"
     }
+    dict set design budget [startup_budget $kit [dict get $design loop]]
     set check [headroom_check $kit $design $points [file join $folder final]]
     set broken [headroom_broken $check]
     set area [area_estimate $kit $design]
@@ -148,8 +149,8 @@ proc mirlaw::first_design {kit spec hand} {
         pair [dict create width 100.0 length [dict get $block pair_length]] \
         load [dict create width 20.0 length [dict get $block load_length] segments 1] \
         mn5 [dict get $fixed mn5] bias_sink [dict get $fixed bias_sink] tail_bias [dict get $fixed tail_bias] \
-        tail [dict get $fixed tail] tail_ratio [dict get $block tail_ratio] cx [dict create units 1 side 30.0] \
-        rs5_drop [lindex [dict get $block rs5_drops] 0]]
+        tail [dict get $fixed tail] tail_ratio [dict get $block tail_ratio] rs5_drop [dict get $block rs5_drop]]
+    set design [capacitor_units $kit $design 1e-12]
     dict set design resistors [resistor_set $kit $hand [dict create]]
     return [amplifier_sizes $kit $design $hand]
 }
@@ -198,25 +199,23 @@ proc mirlaw::resistor_size {resistance sheet area widths {dw 0.0}} {
 }
 
 # DEVICES AROUND THE MIRROR
-# MPD carries its share of the branch current, more where the G pole asks
-# for it, the bias leg sets the tail through MTB, and the start-up copies
-# are a quarter and a 32nd of the mirror.
+# MPD is one short device, so its current follows no width ratio to the
+# mirror and is read from the point decks (mpd_current, the highest over
+# the points, sizes RS5). The bias leg sets the tail through MTB, and the
+# start-up copies are a quarter and a 32nd of the mirror in its own form.
 
 proc mirlaw::amplifier_sizes {kit design hand} {
     set block [dict get $kit block]
     set branch [dict get $design branch]
-    set mirror [dict get $design mirror]
-    set width [dict get $mirror width]
-    set segments [dict get $mirror segments]
-    set length [dict get $block segment]
+    set width [dict get $design mirror width]
     set minimum [dict get $block pfet_width_min]
 
-    # G pole: 0.25 uA of MPD for every 19 pF on G
-    set gate [expr {(3 * $width + $width / 4.0 + $width / 32.0) * $segments * $length}]
-    set share [dict get $block mpd_share]
-    set mpd_current [expr {max($share * $branch, 0.25e-6 * $gate * [dict get $block cox] * 1e-15 / 19e-12)}]
-    dict set design mpd_current $mpd_current
-    dict set design mpd_width [format %.2f [expr {$width * $mpd_current / $branch}]]
+    if {![dict exists $design mpd]} {
+        dict set design mpd [dict get $block fixed mpd]
+    }
+    if {![dict exists $design mpd_current]} {
+        dict set design mpd_current [dict get $block mpd_current]
+    }
     dict set design msc_width [format %.2f [expr {max($minimum, $width / 4.0)}]]
     dict set design msh_width [format %.2f [expr {max($minimum, $width / 32.0)}]]
 
@@ -232,9 +231,9 @@ proc mirlaw::amplifier_sizes {kit design hand} {
     set rsu [expr {[dict get $hand sense_voltage] / ([dict get $block release] * $branch / 4.0)}]
     dict set design rsu [resistor_size $rsu [dict get $hand sheet] 0 [dict get $block resistor_widths] [dict get $hand dw]]
 
-    # MN5's degeneration for its drop at MPD's current at tt
+    # MN5's degeneration for its drop at MPD's highest current
     set drop [dict get $design rs5_drop]
-    dict set design rs5 [resistor_size [expr {$drop / $mpd_current}] [dict get $hand linear_sheet] 0 \
+    dict set design rs5 [resistor_size [expr {$drop / [dict get $design mpd_current]}] [dict get $hand linear_sheet] 0 \
         [dict get $block resistor_widths] [dict get $block linear_resistor dw]]
     return $design
 }
@@ -395,6 +394,9 @@ proc mirlaw::split_design {kit spec hand design folder} {
         dict set design pair width [expr {max(1.0, [dict get $split parts pair device_area] / [dict get $design pair length])}]
         set load [dict get $design load]
         dict set design load width [expr {max(1.0, [dict get $split parts load device_area] / ([dict get $load segments] * [dict get $load length]))}]
+        if {[dict exists $design load_floor]} {
+            dict set design load width [expr {max([dict get $design load width], [dict get $design load_floor width])}]
+        }
         set areas [dict create]
         foreach key {r0 rat rab rbt rbb r3} {
             dict set areas $key [dict get $split parts $key device_area]
@@ -421,14 +423,18 @@ proc mirlaw::load_coefficient {kit design s_amp vt_n folder} {
     upvar design caller
     set tt [dict create name tt process tt temp 27 vdd [dict get $kit supply]]
     set best ""
+    set forms [dict get $kit block load_segments]
+    if {[dict exists $design load_floor]} {
+        set forms [list [dict get $design load_floor segments]]
+    }
     set decks [dict create]
-    foreach segments [dict get $kit block load_segments] {
+    foreach segments $forms {
         set trial $design
         dict set trial load segments $segments
         dict set decks load$segments [point_deck $kit $trial $tt]
     }
     set outputs [run_decks $kit [file join $folder loads] $decks]
-    foreach segments [dict get $kit block load_segments] {
+    foreach segments $forms {
         set values [point_values [dict get $outputs load$segments] load$segments]
         if {abs([dict get $values vref] / [dict get $design vref] - 1.0) > 0.2} {
             error "the load deck load$segments did not find the core's operating point"
@@ -444,6 +450,26 @@ proc mirlaw::load_coefficient {kit design s_amp vt_n folder} {
     }
     dict set caller load segments [lindex $best 0]
     return [lindex $best 1]
+}
+
+# The load's part of the split for the form it holds now, after the second
+# stage changed its segments or width, and the predicted sigma with it.
+proc mirlaw::reprice_load {kit design folder} {
+    set tt [dict create name tt process tt temp 27 vdd [dict get $kit supply]]
+    set outputs [run_decks $kit $folder [dict create load [point_deck $kit $design $tt]]]
+    set values [point_values [dict get $outputs load] load]
+    set load [dict get $design load]
+    set segments [dict get $load segments]
+    set sum 0.0
+    for {set index 1} {$index <= $segments} {incr index} {
+        set sum [expr {$sum + ([dict get $values load_share$index] / [dict get $values gm_id_pair]) ** 2}]
+    }
+    set coefficient [expr {abs([dict get $design sensitivities voff]) * [dict get $design coefficients vt_n] * sqrt(2.0 * $segments * $sum)}]
+    set area [expr {[dict get $load width] * [dict get $load length] * $segments}]
+    dict set design split parts load [dict create device_area $area part_area [expr {2 * $area}] \
+        sigma [expr {$coefficient / sqrt($area)}]]
+    dict set design predicted [predicted_sigma $design]
+    return $design
 }
 
 # Each load segment's sensitivity in % per mV at tt, a fall of its VT: the

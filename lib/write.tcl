@@ -95,13 +95,13 @@ proc mirlaw::write_tree {kit design tree} {
     set schematic [file join $tree xschem banba.sch]
     file copy -force [file join $root xschem banba.sch] $schematic
     set updates [dict create]
-    foreach {name key} {XMPD mpd_width XMPL mpl_width XMSC msc_width XMSH msh_width} {
+    foreach {name key} {XMPL mpl_width XMSC msc_width XMSH msh_width} {
         dict set updates $name [stack_attributes $block $scale [dict get $design $key]]
     }
     dict for {key value} [dict get $design resistors] {
         dict set updates X[string toupper $key] [size_attributes $block $scale [dict get $value width] [dict get $value length]]
     }
-    foreach {name role} {XMNB bias_sink XMNB2 bias_sink XMTB tail_bias XMT tail XMN5 mn5} {
+    foreach {name role} {XMNB bias_sink XMNB2 bias_sink XMTB tail_bias XMT tail XMN5 mn5 XMPD mpd} {
         set size [dict get $design $role]
         dict set updates $name [size_attributes $block $scale [dict get $size width] [dict get $size length]]
     }

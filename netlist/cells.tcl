@@ -96,13 +96,17 @@ write_cell $folder nstack [stack_cell nstack [dict get $devices nfet] [dict get 
     [dict get $sizes load_length] $kit_name]
 
 # CAPACITOR ARRAY
-# C_X as equal square units, each its own instance
-set capacitor [dict get $devices capacitor]
+# C_X as equal square units, each a MIM device in both layers on one
+# footprint. Met4 is the shared plate on n, so the lower device has its
+# top plate on n and the upper one its bottom plate.
+set lower [dict get $devices capacitor]
+set upper [dict get $devices capacitor_stacked]
 set side [dict get $sizes cap_side]
 set text [header cap_array $kit_name]
 append text ".subckt cap_array p n\n"
 for {set j 1} {$j <= [dict get $sizes cap_units]} {incr j} {
-    append text "XC$j p n $capacitor w=$side l=$side\n"
+    append text "XC${j}A n p $lower w=$side l=$side\n"
+    append text "XC${j}B p n $upper w=$side l=$side\n"
 }
 append text ".ends\n"
 write_cell $folder cap_array $text

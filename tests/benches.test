@@ -12,8 +12,10 @@ file mkdir $scratch
 
 # A stand-in with VREF, a 1 MOhm load on the supply and every net that the
 # benches hold within the rails, at 1.0 V unless levels gives the net a
-# voltage of its own. The net x has an expression of its own.
+# voltage of its own. E2 sits 54 mV below B unless told, the drop across R0
+# of the core's real state. The net x has an expression of its own.
 proc stand_in {vref x {levels {}}} {
+    set levels [dict merge {e2 0.946} $levels]
     set text ".subckt banba VDD VSS VREF\nbref VREF VSS v = $vref\nrload VDD VSS 1e6\n"
     foreach net $mirlaw::block_nets {
         if {$net ne "x"} {
@@ -50,32 +52,45 @@ proc bench_text {name} {
 }
 
 proc run_bench {name vref x {vdd 3.3} {levels {}}} {
+    set run [run_bench_output $name $vref $x $vdd $levels]
+    return [figures [dict get $run output] [dict get $run status]]
+}
+
+proc run_bench_output {name vref x {vdd 3.3} {levels {}}} {
     global scratch
     set deck "* $name bench against a stand-in\n.param vdd=$vdd\n.temp 27\n[stand_in $vref $x $levels][bench_text $name]"
     set path [file join $scratch $name.sp]
     write_deck $path $deck
     set status [catch {exec ngspice -b $path 2>@1} output]
-    return [figures $output $status]
+    return [dict create status $status output $output]
 }
 
-# The block with the kit's models (tt at 27 C unless told), from the
-# netlisted schematic.
-proc block_lines {vdd {models nominal} {temperature 27}} {
+# The netlisted schematic and its two cells
+proc block_netlists {} {
+    list [file join $::root build sky130 banba.spice] [file join $::root netlist sky130A mirror.spice] \
+        [file join $::root netlist sky130A bjt_array.spice]
+}
+
+# The block with the kit's models (tt at 27 C unless told), from its own
+# netlists or from copies that stand for them.
+proc block_lines {vdd {models nominal} {temperature 27} {netlists ""}} {
     set kit [mirlaw::kit sky130A]
     set text "[mirlaw::library_lines $kit $models].param vdd=$vdd\n.temp $temperature\n"
-    append text ".include [file join $::root build sky130 banba.spice]\n"
-    foreach cell {mirror bjt_array} {
-        append text ".include [file join $::root netlist sky130A $cell.spice]\n"
+    if {$netlists eq ""} {
+        set netlists [block_netlists]
+    }
+    foreach path $netlists {
+        append text ".include $path\n"
     }
     return $text
 }
 
-proc run_block {name vdd {text ""} {models nominal} {temperature 27}} {
-    set run [run_block_output $name $vdd $text $models $temperature]
+proc run_block {name vdd {text ""} {models nominal} {temperature 27} {netlists ""}} {
+    set run [run_block_output $name $vdd $text $models $temperature $netlists]
     return [figures [dict get $run output] [dict get $run status]]
 }
 
-proc run_block_output {name vdd {text ""} {models nominal} {temperature 27}} {
+proc run_block_output {name vdd {text ""} {models nominal} {temperature 27} {netlists ""}} {
     global scratch
     if {$text eq ""} {
         set text [bench_text $name]
@@ -84,7 +99,7 @@ proc run_block_output {name vdd {text ""} {models nominal} {temperature 27}} {
     file mkdir $folder
     set kit [mirlaw::kit sky130A]
     file copy -force [mirlaw::kit_path [dict get $kit spiceinit]] [file join $folder .spiceinit]
-    write_deck [file join $folder run.sp] "* $name bench on the block\n[block_lines $vdd $models $temperature]$text"
+    write_deck [file join $folder run.sp] "* $name bench on the block\n[block_lines $vdd $models $temperature $netlists]$text"
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b run.sp 2>@1} output]
@@ -179,7 +194,7 @@ test bench-line-block {line at tt against two dc operating points at 2.0 and 3.6
     set hand [expr {abs($high - $low) / 1.6 * 1e3}]
     set line [dict get [run_block line 3.3] reg_mv_per_v]
     list [expr {abs($line / $hand - 1) < 0.01}] [format %.3f $hand]
-} -result {1 0.200}
+} -result {1 0.226}
 
 # MN5 keeps its drain 50 mV above saturation at ss, -40 C and 2.0 V, here
 # with the kit's nominal resistors.
@@ -232,6 +247,87 @@ test bench-noise-block {noise at tt against a trapezoid integral of its density}
     set hand [expr {sqrt($sum) * 1e6}]
     list [llength $points] [expr {abs($figure / $hand - 1) < 0.02}] [expr {$figure > 10 && $figure < 1000}]
 } -result {41 1 1}
+
+# CORE STATE
+# Half of VT ln 8 is 26.89 mV at 27 C. The stand-in's B stays at 1.0 V and
+# E2 moves.
+test bench-dc-core-drop {dc gives a figure with 28 mV across R0 at 27 C, none with 26 mV} -body {
+    set inside [run_bench dc 0.6 1.0 3.3 {e2 0.972}]
+    set past [run_bench dc 0.6 1.0 3.3 {e2 0.974}]
+    list [dict exists $inside vref] [dict get $inside status] [dict exists $past vref] [dict get $past status]
+} -result {1 0 0 1}
+
+# The bound is 20.89 mV at -40 C and 35.67 mV at 125 C, and a fixed drop of
+# 30 mV meets it up to 61.7 C, so the points from 65 C up fail.
+test bench-tc-core-drop {tc holds a fixed 30 mV across R0 to the bound at each temperature} -body {
+    set run [run_bench_output tc 0.6 1.0 3.3 {e2 0.97}]
+    set failed [regexp -all -inline -line {^mirlaw: outside the rails or off the real state of the core at (\S+) C$} [dict get $run output]]
+    list [dict get $run status] [dict exists [figures [dict get $run output] 0] tc_ppm] [lmap {- temperature} $failed {set temperature}]
+} -result {1 0 {65 70 75 80 85 90 95 100 105 110 115 120 125}}
+
+test bench-psrr-core-drop {psrr gives a figure with 28 mV across R0 at 27 C, none with 26 mV} -body {
+    set inside [run_bench psrr "0.6 + 0.01 * v(VDD)" 1.0 3.3 {e2 0.972}]
+    set past [run_bench psrr "0.6 + 0.01 * v(VDD)" 1.0 3.3 {e2 0.974}]
+    list [format %.3f [dict get $inside psrr_1k_db]] [dict exists $past psrr_1k_db] [dict get $past status]
+} -result {40.000 0 1}
+
+test bench-dc-core-inputs {AT and BT 19 mV apart pass and 21 mV apart fail, either one above} -body {
+    lmap levels {{at 1.019} {at 1.021} {bt 1.019} {bt 1.021}} {
+        dict exists [run_bench dc 0.6 1.0 3.3 $levels] vref
+    }
+} -result {1 0 1 0}
+
+# A stand-in for the block's false low-current state: VREF at 0.31 V,
+# inside the band of half to one and a half times the design VREF that the
+# benches once held, the amplifier's inputs equal and 3 mV across R0.
+test bench-dc-slow-zone {a core held in the slow zone gives no figure} -body {
+    set figures [run_bench dc 0.31 1.0 3.3 {b 0.70 e2 0.697 at 0.65 bt 0.65}]
+    list [dict exists $figures vref] [dict get $figures status]
+} -result {0 1}
+
+# ngspice goes on past a count that it cannot evaluate, so the bench must
+# take such a point as failed: a deck without .temp leaves $temp unset,
+# and a block without net E2 has no v(xdut.e2).
+test bench-dc-core-unreadable {dc gives no figure where the core guard cannot be evaluated} -body {
+    set block [stand_in 0.6 1.0]
+    set without [string map {"ve2 e2 VSS 0.946\n" ""} $block]
+    if {$without eq $block} {
+        error "the stand-in has no line for E2"
+    }
+    set results {}
+    foreach {name deck} [list no_temp "* dc without .temp\n.param vdd=3.3\n$block[bench_text dc]" \
+            no_e2 "* dc without E2\n.param vdd=3.3\n.temp 27\n$without[bench_text dc]"] {
+        set path [file join $scratch $name.sp]
+        write_deck $path $deck
+        set status [catch {exec ngspice -b $path 2>@1} output]
+        set figures [figures $output $status]
+        lappend results [dict exists $figures vref] [dict get $figures status]
+    }
+    set results
+} -result {0 1 0 1}
+
+# MP3 at half width is a real state of the core at half the output
+# current, so dc must give its VREF, not void the run. The copy of the
+# mirror keeps the lower half of MP3's fingers.
+test bench-dc-mp3-half {the block with MP3 at half width gives its VREF of about 0.30 V at tt} -body {
+    set mirror [mirlaw::read_file [file join $::root netlist sky130A mirror.spice]]
+    set fingers [lsort -integer -unique [lmap {- finger} [regexp -all -inline -line {^XMP3_(\d+)_\d+ } $mirror] {set finger}]]
+    if {[llength $fingers] < 2 || [llength $fingers] % 2} {
+        error "MP3 has fingers {$fingers}, which do not halve"
+    }
+    set dropped [lrange $fingers [expr {[llength $fingers] / 2}] end]
+    set kept {}
+    foreach line [split $mirror \n] {
+        if {!([regexp {^XMP3_(\d+)_} $line -> finger] && $finger in $dropped)} {
+            lappend kept $line
+        }
+    }
+    set path [file join $scratch mirror_mp3_half.spice]
+    mirlaw::write_file $path [join $kept \n]
+    set netlists [lreplace [block_netlists] 1 1 $path]
+    set figures [run_block mp3_half 3.3 [bench_text dc] nominal 27 $netlists]
+    list [dict get $figures status] [format %.2f [dict get $figures vref]]
+} -result {0 0.30}
 
 # GENERATED BENCHES
 test bench-schematics-current {the committed bench schematics are those the generator types out} -body {

@@ -180,6 +180,39 @@ test loop-rails {an operating point that stays outside the rails fails} -body {
     probe_text rails [loop_cell $ca "" 1p "i1 VSS N 10m\nr1 N VSS 1k\n"]
 } -returnCodes error -match glob -result {ngspice: mirlaw: the operating point stays outside the rails*}
 
+# CORE GUARD
+# The sign-off script runs the one-pole loop with ideal sources on the
+# core's nets, which the guard reads. The real state drops 54 mV across R0;
+# the false state only 3 mV.
+proc signoff_loop {name core} {
+    global env header scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set netlist [file join $folder netlist.spice]
+    set ca [expr {1 / (2 * $::pi * 100e3 * 100)}]
+    set handle [open $netlist w]
+    puts $handle [loop_cell $ca "" 1p $core]
+    close $handle
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder]
+    set status [catch {exec tclsh [file join $::root xschem benches loop.tcl] sky130A banba 2>@1} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+test loop-core-real {the loop bench passes a core in its real state} -body {
+    signoff_loop core_real "vb B VSS 0.70\nve2 E2 VSS 0.646\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"
+} -match glob -result {0 {pm_deg = *}}
+
+test loop-core-false {the loop bench fails a core in the false state} -body {
+    signoff_loop core_false "vb B VSS 0.70\nve2 E2 VSS 0.697\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"
+} -match glob -result {1 {loop: ngspice: mirlaw: the operating point stays outside the rails or off the real state*}}
+
+test loop-core-no-e2 {the loop bench fails a netlist without net E2} -body {
+    signoff_loop core_no_e2 "vb B VSS 0.70\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"
+} -result {1 {loop: banba has no net e2, which the guard of the operating point reads}}
+
 # MARGINS
 # Points of T as {f {re im}}.
 proc polar {f magnitude_db phase} {
@@ -299,4 +332,4 @@ test loop-block-second-cut {the block's loop read at G and at MN5's gate agrees}
         [expr {abs([dict get $at_g pm_deg] - [dict get $at_x pm_deg]) < 0.5}] \
         [expr {abs([dict get $at_g ugf_hz] / [dict get $at_x ugf_hz] - 1) < 0.01}] \
         [format %.1f [dict get $at_g pm_deg]]
-} -result {1 1 1 58.2}
+} -result {1 1 1 57.6}

@@ -6,6 +6,7 @@ package require mirlaw
 set scratch [file join $::root build tests size]
 file delete -force $scratch
 file mkdir $scratch
+set committed_design [mirlaw::read_design [file join $::root designs sky130A.tcl]]
 
 # HAND-SOLVED IDEAL CORE
 # Ideal diodes (Q2 as one diode of area 8), ideal resistors and a mirror of
@@ -459,19 +460,27 @@ test resistor-size-none {no kit width that gives 10 um of body is an error} -bod
 } -result 1
 
 # C_X OF UNITS
-# 23.5 pF at 2 fF/um2 is 11,750 um2, so 14 units of at most 900 um2, each
-# 28.97 um on a side.
-test capacitor-units {C_X is split into units of at most 30 x 30 um} -body {
+# Each unit stacks both MIM layers at 2 fF/um2 each. 23.5 pF at 4 fF/um2 is
+# 5,875 um2, so 7 units of at most 900 um2, each 28.97 um on a side.
+test capacitor-units {C_X is split into stacked units of at most 30 x 30 um} -body {
     set kit [mirlaw::kit sky130A]
     set design [mirlaw::capacitor_units $kit {} 23.5e-12]
     set cx [dict get $design cx]
-    list [dict get $cx units] [dict get $cx side] [format %.2f [expr {[dict get $cx capacitance] * 1e12}]]
-} -result {14 28.97 23.50}
+    list [dict get $cx units] [dict get $cx side] [dict get $cx layers] [format %.2f [expr {[dict get $cx capacitance] * 1e12}]]
+} -result {7 28.97 2 23.50}
 
 test capacitor-units-exact {a capacitance of exactly one full unit stays one unit} -body {
-    set design [mirlaw::capacitor_units [mirlaw::kit sky130A] {} 1.8e-12]
+    set design [mirlaw::capacitor_units [mirlaw::kit sky130A] {} 3.6e-12]
     list [dict get $design cx units] [dict get $design cx side]
 } -result {1 30.00}
+
+# The cell netlist types out both devices of a unit, met4 on n
+test capacitor-netlist-stacked {each unit of the cap array is one device in each MIM layer} -body {
+    set lines [split [mirlaw::read_file [file join $::root netlist sky130A cap_array.spice]] \n]
+    set units [dict get [mirlaw::read_design [file join $::root designs sky130A.tcl]] cx units]
+    list [llength [lsearch -all -regexp $lines {^XC\d+A n p sky130_fd_pr__cap_mim_m3_1 }]] \
+        [llength [lsearch -all -regexp $lines {^XC\d+B p n sky130_fd_pr__cap_mim_m3_2 }]] $units
+} -match regexp -result {^(\d+) \1 \1$}
 
 # HEADROOM RULES
 # A point whose every margin is 100 mV or more; each case moves one value
@@ -481,7 +490,7 @@ set point {
     vds_mp1 0.60 vdsat_mp1 0.40 vds_mp2 0.60 vdsat_mp2 0.40 vds_mp3 0.60 vdsat_mp3 0.40
     vds_mpd 0.60 vdsat_mpd 0.40 vds_mpl 0.60 vdsat_mpl 0.40 vds_mnb 0.60 vdsat_mnb 0.20
     vds_mnb2 0.60 vdsat_mnb2 0.20 vds_mtb 0.60 vdsat_mtb 0.20 vds_mn3 0.60 vdsat_mn3 0.30
-    vdsat_pair 0.10 trip 1.0 vdsat_msc 0.50 vdsat_msh 0.50
+    vdsat_pair 0.10 trip 1.0 vdsat_msc 0.50 vdsat_msh 0.50 temp 27
 }
 
 proc rule_margin {rule changes} {
@@ -540,6 +549,23 @@ test headroom-saturation-pair {the pair's drain just past and inside its bound} 
 test headroom-saturation-mn4 {MN4's drain-side segment follows X above Y} -body {
     list [rule_margin saturation_mn4 {x 0.599}] [rule_margin saturation_mn4 {x 0.601}]
 } -result {-1.0 1.0}
+
+# The pair's drains at the higher of X and Y. With VDSAT at 0.20 V the
+# tail node 1.65 V less VDSAT and 50 mV leaves 1.40 V; with VDSAT at 0.05 V
+# five thermal voltages bind instead (129.3 mV at 27 C, 171.5 mV at 125 C).
+test headroom-pair-drain {the pair's drain headroom follows the higher of X and Y} -body {
+    list [rule_margin pair_drain {vdsat_pair 0.20 y 1.401}] [rule_margin pair_drain {vdsat_pair 0.20 y 1.399}] \
+        [rule_margin pair_drain {vdsat_pair 0.20 x 1.401}] [rule_margin pair_drain {vdsat_pair 0.20 x 1.399}]
+} -result {-1.0 1.0 -1.0 1.0}
+
+test headroom-pair-drain-thermal {five thermal voltages bind in weak inversion and follow the temperature} -body {
+    list [rule_margin pair_drain {vdsat_pair 0.05 y 1.5217}] [rule_margin pair_drain {vdsat_pair 0.05 y 1.5197}] \
+        [rule_margin pair_drain {vdsat_pair 0.05 temp 125 y 1.4795}] [rule_margin pair_drain {vdsat_pair 0.05 temp 125 y 1.4775}]
+} -result {-1.0 1.0 -1.0 1.0}
+
+test headroom-pair-drain-no-temp {a point without its temperature fails} -body {
+    mirlaw::headroom_margins [dict remove $point temp]
+} -returnCodes error -match glob -result {*no temp*}
 
 test headroom-startup {a start-up copy at the trip point just past and inside} -body {
     list [rule_margin startup_copies {vdsat_msh 0.951}] [rule_margin startup_copies {vdsat_msh 0.949}]
@@ -691,21 +717,229 @@ test headroom-against-block {size's MN5 VDS at ss_cold against the block's dc be
     expr {abs($predicted / $measured - 1) < 0.1 ? "agree" : "[format %.1f $predicted] against $measured mV"}
 } -result agree
 
-# AREA ESTIMATE
-# One device of each part and a hand sum: gate areas at 2.93, bipolar
-# (5 x 7.10)^2, resistors at 1.5, C_X over the resistors, 15 % routing.
-test area-hand {the area estimate against a hand sum} -body {
+# SECOND STAGE
+# k from two points, each the worst in one order: (2.0 - 1.0 - 0.15) / A
+# at A = 0.9444 V is just above 0.90 and at 0.9445 V just below.
+proc tap_points {first second} {
+    set check [dict create]
+    foreach name {p1 p2} a [list $first $second] {
+        dict set check $name values [dict create vdd 2.0 vsg_pair 1.0 a $a]
+    }
+    return $check
+}
+
+test tap-ratio-step {k falls to the next step just past a bound, at either point} -body {
     set kit [mirlaw::kit sky130A]
-    set design [dict create mirror {segments 1 width 10.0} mpd_width 1.0 mpl_width 1.0 msc_width 1.0 msh_width 1.0 \
+    list [mirlaw::tap_ratio $kit [tap_points 0.9444 0.80]] [mirlaw::tap_ratio $kit [tap_points 0.80 0.9445]] \
+        [mirlaw::tap_ratio $kit [tap_points 0.9445 0.80]]
+} -result {0.9 0.89 0.89}
+
+test tap-ratio-worst-point {the tighter point sets k in either order} -body {
+    set kit [mirlaw::kit sky130A]
+    set check [dict create a {values {vdd 2.0 vsg_pair 1.10 a 0.80}} b {values {vdd 2.0 vsg_pair 1.00 a 0.80}}]
+    set reversed [dict create b {values {vdd 2.0 vsg_pair 1.00 a 0.80}} a {values {vdd 2.0 vsg_pair 1.10 a 0.80}}]
+    list [mirlaw::tap_ratio $kit $check] [mirlaw::tap_ratio $kit $reversed]
+} -result {0.93 0.93}
+
+test tap-ratio-too-low {a VSG that leaves k under 0.5 fails} -body {
+    mirlaw::tap_ratio [mirlaw::kit sky130A] [dict create a {values {vdd 2.0 vsg_pair 1.5 a 0.80}}]
+} -returnCodes error -match glob -result {*tap ratio of 0.43*}
+
+test tap-ratio-missing {a point without the pair's VSG fails} -body {
+    mirlaw::tap_ratio [mirlaw::kit sky130A] [dict create a {values {vdd 2.0 a 0.80}}]
+} -returnCodes error -match glob -result {*vsg_pair*}
+
+test tap-ratio-values {the taps take k of RA below and 1 - k above} -body {
+    set hand [mirlaw::with_tap_ratio {ra 1000.0 k 0.9 values {r0 100.0 rat 100.0 rab 900.0 rbt 100.0 rbb 900.0}} 0.85]
+    list [dict get $hand k] [format %.1f [dict get $hand values rat]] [format %.1f [dict get $hand values rab]] \
+        [format %.1f [dict get $hand values rbt]] [format %.1f [dict get $hand values rbb]] [dict get $hand values r0]
+} -result {0.85 150.0 850.0 150.0 850.0 100.0}
+
+# X - Y falls as MN5 widens; between 8 and 16 um it crosses halfway, at
+# sqrt(8 x 16) on a log scale
+test mn5-crossing {MN5's width where X crosses Y, on a log scale} -body {
+    list [format %.2f [mirlaw::crossing_width {{4 0.1} {8 0.05} {16 -0.05}}]] \
+        [mirlaw::crossing_width {{4 -0.01} {8 -0.05}}] [mirlaw::crossing_width {{4 0.1} {8 0.05}}]
+} -result {11.31 4 8}
+
+test mn5-crossing-short {one width cannot be matched} -body {
+    mirlaw::crossing_width {{4 0.1}}
+} -returnCodes error -match glob -result {*two widths*}
+
+# 8 kHz is a time constant of 19.89 us, and 30 % to 1 % is ln 30 of them
+# after the release at 30 us
+test startup-budget-hand {the start-up budget against a hand value} -body {
+    set budget [mirlaw::startup_budget [mirlaw::kit sky130A] {tt {ugf_hz 8000}}]
+    list [format %.2f [dict get $budget tt tau_us]] [format %.2f [dict get $budget tt settle_us]]
+} -result {19.89 97.66}
+
+test worst-figure-orders {the least and the greatest figure in either order} -body {
+    list [mirlaw::worst_figure {a {tc 20} b {tc 25}} tc] [mirlaw::worst_figure {b {tc 25} a {tc 20}} tc] \
+        [mirlaw::worst_figure {a {tc 20} b {tc 25}} tc -1] [mirlaw::worst_figure {b {tc 25} a {tc 20}} tc -1]
+} -result {{a 20} {a 20} {b -25} {b -25}}
+
+test worst-figure-missing {a corner without the figure fails} -body {
+    mirlaw::worst_figure {a {tc 20} b {pm 50}} tc
+} -returnCodes error -match glob -result {no tc at b}
+
+# The loop's unity-gain frequency that the start-up budget asks for, as
+# size recorded it from the loop bench at every corner of the lock.
+test loop-ugf-every-corner {the committed loop reaches 8 kHz at every corner} -body {
+    set slow {}
+    dict for {corner figures} [dict get $::committed_design loop] {
+        if {[dict get $figures ugf_hz] < [dict get [mirlaw::kit sky130A] block ugf_min]} {
+            lappend slow [format "%s %.2f kHz" $corner [expr {[dict get $figures ugf_hz] / 1e3}]]
+        }
+    }
+    list [dict size [dict get $::committed_design loop]] $slow
+} -result {9 {}}
+
+# BENCH RESULTS FROM SIGNOFF
+# A stand-in for signoff that writes each asked corner's log, leaving out
+# the corners named in the file skip beside it and failing on the call
+# counted in fail_at.
+set stub [file join $scratch stub]
+file mkdir [file join $stub bin]
+mirlaw::write_file [file join $stub bin signoff] {#!/usr/bin/env tclsh
+set here [file dirname [file dirname [file normalize [info script]]]]
+set count 0
+catch {set count [string trim [read [open [file join $here count]]]]}
+incr count
+set handle [open [file join $here count] w]
+puts $handle $count
+close $handle
+set skip {}
+catch {set skip [string trim [read [open [file join $here skip]]]]}
+set fail 0
+catch {set fail [string trim [read [open [file join $here fail_at]]]]}
+set bench [lindex $argv 2]
+set out [lindex $argv [expr {[lsearch $argv --out] + 1}]]
+set corners [split [lindex $argv [expr {[lsearch $argv --corner] + 1}]] ,]
+foreach corner $corners {
+    if {$corner in $skip || $count == $fail} {
+        continue
+    }
+    file mkdir [file join $out spec $bench $corner]
+    set handle [open [file join $out spec $bench $corner run.log] w]
+    puts $handle "pm_deg = 55.0\ngain_db = 45.0\nugf_hz = 9000\ntc_ppm = [expr {15 + $count}]\nvref = 0.6"
+    close $handle
+}
+exit 1
+}
+file attribute [file join $stub bin signoff] -permissions 0755
+
+proc with_stub {skip fail script} {
+    global stub env
+    mirlaw::write_file [file join $stub skip] $skip
+    mirlaw::write_file [file join $stub fail_at] $fail
+    file delete -force [file join $stub count]
+    set path $env(PATH)
+    set env(PATH) [file join $stub bin]:$path
+    set status [catch {uplevel 1 $script} result]
+    set env(PATH) $path
+    return -code $status $result
+}
+
+set nine [lmap corner [mirlaw::lock_corners [file join $::root signoff banba_sky130.limits.toml]] {dict get $corner name}]
+
+test signoff-sim-every-corner {the loop bench at all nine corners gives nine sets of figures} -body {
+    set tree [file join $scratch tree_all]
+    file mkdir $tree
+    with_stub {} 0 {llength [dict keys [mirlaw::signoff_sim [mirlaw::kit sky130A] $tree loop $nine {pm_deg gain_db ugf_hz}]]}
+} -result 9
+
+test signoff-sim-missing-corner {a run with eight of nine corners fails and names the missing one} -body {
+    set tree [file join $scratch tree_eight]
+    file mkdir $tree
+    with_stub ff_hot_2v0_rhigh 0 {mirlaw::signoff_sim [mirlaw::kit sky130A] $tree loop $nine {pm_deg gain_db ugf_hz}}
+} -returnCodes error -match glob -result {signoff sim loop gave no ff_hot_2v0_rhigh.pm_deg, ff_hot_2v0_rhigh.gain_db, ff_hot_2v0_rhigh.ugf_hz*}
+
+test signoff-sim-missing-figure {a corner that gives some figures but not the one asked fails} -body {
+    mirlaw::complete_figures {tt {pm_deg 55} ss_cold {pm_deg 60 ugf_hz 9000}} loop {tt ss_cold} {pm_deg ugf_hz}
+} -returnCodes error -result {signoff sim loop gave no tt.ugf_hz}
+
+test loop-check-missing-corner {the loop check refuses a second stage when one corner gives no figure} -body {
+    with_stub ss_hot 0 {mirlaw::loop_check [mirlaw::kit sky130A] $::committed_design [file join $scratch loop_eight] $nine}
+} -returnCodes error -match glob -result {*gave no ss_hot.pm_deg*}
+
+# The stub's tc figure rises with each call, so a sweep that kept going past
+# the failed third factor would pick the first factor and pass
+test centre-tc-missing-factor {an R0 factor whose tc run gives no figure fails the centring} -body {
+    set kit [mirlaw::kit sky130A]
+    with_stub {} 3 {mirlaw::centre_tc $kit {} [dict get $::committed_design hand] $::committed_design [file join $scratch tc_missing]}
+} -returnCodes error -match glob -result {*gave no tt.tc_ppm*}
+
+test centre-tc-all-factors {with every factor run, R0 takes the least TC and the sweep keeps every factor} -body {
+    set kit [mirlaw::kit sky130A]
+    set design [with_stub {} 0 {mirlaw::centre_tc $kit {} [dict get $::committed_design hand] $::committed_design [file join $scratch tc_all]}]
+    list [llength [dict get $design tc_sweep]] [lindex [dict get $design tc_sweep] 0]
+} -result {11 {0.975 25}}
+
+# AREA ESTIMATE
+# One device of each part and a hand sum: gate areas at 3.25, bipolar
+# (5 x 7.10)^2, resistors at 1.5, C_X at 2.8 fF/um2 over the resistors,
+# 15 % routing. MPD is one 1/2 um device, the other copies stacks of one
+# 20 um segment.
+proc area_design {capacitance} {
+    dict create mirror {segments 1 width 10.0} mpd {width 1.0 length 2.0} mpl_width 1.0 msc_width 1.0 msh_width 1.0 \
         pair {width 10.0 length 20.0} load {width 5.0 length 20.0 segments 2} \
         mn5 {width 10.0 length 4.0} tail {width 10.0 length 4.0} tail_bias {width 10.0 length 4.0} bias_sink {width 4.0 length 4.0} \
-        units 1 resistors {r0 {area 1000.0}} rs5 {area 0.0} rsu {area 0.0} cx {units 1 side 28.0}]
-    set area [mirlaw::area_estimate $kit $design]
+        units 1 resistors {r0 {area 1000.0}} rs5 {area 0.0} rsu {area 0.0} cx [dict create units 1 side 28.0 capacitance $capacitance]
+}
+
+proc area_hand {beyond} {
     set startup [expr {3 * 0.42 * 20 + 2 * 1 + 1 * 1 + 2 * 1 + 2 * 1}]
-    set gate [expr {600 + 80 + 400 + 400 + (40 + 40 + 40 + 16 + 16) + $startup}]
-    set hand [expr {(3.25 * $gate + (5 * 7.10) ** 2 + 1500.0) * 1.15}]
-    list [format %.1f [dict get $area total]] [format %.1f $hand] [dict get $area capacitor_over]
-} -result {9394.2 9394.2 1}
+    set gate [expr {600 + 2 + 60 + 400 + 400 + (40 + 40 + 40 + 16 + 16) + $startup}]
+    expr {(3.25 * $gate + (5 * 7.10) ** 2 + 1500.0 + $beyond) * 1.15}
+}
+
+# 2.8 pF takes 1,000 um2, under the resistors' 1,500; 5.6 pF takes 2,000,
+# so 500 um2 lies beside them
+test area-hand {the area estimate against a hand sum, C_X over and beyond the resistors} -body {
+    set kit [mirlaw::kit sky130A]
+    set over [mirlaw::area_estimate $kit [area_design 2.8e-12]]
+    set beyond [mirlaw::area_estimate $kit [area_design 5.6e-12]]
+    list [format %.1f [dict get $over total]] [format %.1f [area_hand 0]] [dict get $over capacitor_over] \
+        [format %.1f [dict get $beyond total]] [format %.1f [area_hand 500]] [dict get $beyond capacitor_over]
+} -result {9327.0 9327.0 1 9902.0 9902.0 0}
+
+# The estimate of the committed design plus 500 um2 as the limit: C_X is
+# cut in 5 % steps until the block fits, and one step more would not
+test shunt-in-area {C_X is cut to the largest that fits the area limit} -body {
+    set kit [mirlaw::kit sky130A]
+    set base [dict get [mirlaw::area_estimate $kit $::committed_design] total]
+    set spec [dict create area_limit [expr {$base + 500}]]
+    set design [mirlaw::capacitor_units $kit $::committed_design 40e-12]
+    set fitted [mirlaw::shunt_in_area $kit $spec $design]
+    set larger [mirlaw::capacitor_units $kit $fitted [expr {[dict get $fitted cx capacitance] / 0.95}]]
+    list [expr {[dict get [mirlaw::area_estimate $kit $fitted] total] <= $base + 500}] \
+        [expr {[dict get [mirlaw::area_estimate $kit $larger] total] > $base + 500}]
+} -result {1 1}
+
+test shunt-in-area-none {a block over the limit without C_X fails} -body {
+    set kit [mirlaw::kit sky130A]
+    mirlaw::shunt_in_area $kit [dict create area_limit 10000] $::committed_design
+} -returnCodes error -match glob -result {the block takes * over the area limit*}
+
+# MPD'S CURRENT
+# The committed design's MPD carries the kit's current at tt by its point
+# deck, and RS5 takes its drop at the highest current of any point.
+test mpd-current-points {MPD's current from the point decks, RS5 from the highest} -body {
+    set kit [mirlaw::kit sky130A]
+    set points [mirlaw::headroom_points [mirlaw::kit_corners $kit] {-40 125} 2.0]
+    set check [mirlaw::headroom_check $kit $::committed_design $points [file join $scratch mpd_points]]
+    set highest 0.0
+    dict for {point entry} $check {
+        set highest [expr {max($highest, [dict get $entry values mpd_current])}]
+    }
+    set tt [dict create name tt process tt temp 27 vdd 3.3]
+    set values [mirlaw::point_values [dict get [mirlaw::run_decks $kit [file join $scratch mpd_tt] \
+        [dict create tt [mirlaw::point_deck $kit $::committed_design $tt]]] tt] tt]
+    set drop [expr {[dict get $::committed_design rs5 resistance] * $highest}]
+    list [expr {abs([dict get $values mpd_current] / [dict get $kit block mpd_current] - 1) < 0.05}] \
+        [expr {abs($highest / [dict get $::committed_design mpd_current] - 1) < 0.01}] \
+        [expr {abs($drop / [dict get $::committed_design rs5_drop] - 1) < 0.01}]
+} -result {1 1 1}
 
 test size-fails-unwritten {a budget that cannot be met fails and writes nothing} -body {
     set path [file join $scratch tight.tcl]

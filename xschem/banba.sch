@@ -43,7 +43,7 @@ N 740 -280 740 -340 {}
 N 720 -340 740 -340 {}
 N 740 -340 1060 -340 {}
 C {lab_pin.sym} 680 -280 0 0 {name=l7 lab=TB}
-C {pmos4.sym} 1080 -340 0 0 {name=XMT W_sky130=20.00 L_sky130=4 W_sg13g2=1u L_sg13g2=1u}
+C {pmos4.sym} 1080 -340 0 0 {name=XMT W_sky130=60.00 L_sky130=4 W_sg13g2=1u L_sg13g2=1u}
 N 1100 -370 1100 -390 {}
 C {supply_vdd.sym} 1100 -390 0 0 {name=l8 lab=VDD}
 N 1100 -340 1100 -370 {}
@@ -51,23 +51,23 @@ N 1100 -310 1100 -280 {}
 N 1000 -280 1100 -280 {}
 N 1100 -280 1200 -280 {}
 C {lab_pin.sym} 1100 -280 0 1 {name=l9 lab=T}
-C {pmos4.sym} 980 -220 0 0 {name=XM1 W_sky130=94.19 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
+C {pmos4.sym} 980 -220 0 0 {name=XM1 W_sky130=95.65 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
 N 1000 -250 1000 -280 {}
 N 1000 -220 1000 -250 {}
-C {pmos4.sym} 1220 -220 0 1 {name=XM2 W_sky130=94.19 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
+C {pmos4.sym} 1220 -220 0 1 {name=XM2 W_sky130=95.65 L_sky130=20.0 W_sg13g2=1u L_sg13g2=1u}
 N 1200 -250 1200 -280 {}
 N 1200 -220 1200 -250 {}
 N 1000 -190 1000 -100 {}
 N 1000 -100 1000 -70 {}
 C {lab_pin.sym} 1000 -100 0 0 {name=l10 lab=Y}
-C {nstack.sym} 1020 -40 0 1 {name=XMN3 W_sky130=4.89 W_sg13g2=1u}
+C {nstack.sym} 1020 -40 0 1 {name=XMN3 W_sky130=8.25 W_sg13g2=1u}
 N 1000 -100 1040 -100 {}
 N 1040 -100 1040 -40 {}
 N 1040 -40 1160 -40 {}
 N 1000 -40 1000 -10 {}
 N 1000 -10 1000 10 {}
 C {supply_vss.sym} 1000 10 0 0 {name=l11 lab=VSS}
-C {nstack.sym} 1180 -40 0 0 {name=XMN4 W_sky130=4.89 W_sg13g2=1u}
+C {nstack.sym} 1180 -40 0 0 {name=XMN4 W_sky130=8.25 W_sg13g2=1u}
 N 1200 -40 1200 -10 {}
 N 1200 -10 1200 10 {}
 C {supply_vss.sym} 1200 10 0 0 {name=l12 lab=VSS}
@@ -80,20 +80,20 @@ C {cap_array.sym} 1280 -40 0 0 {name=XCX}
 N 1280 -100 1280 -70 {}
 N 1280 -10 1280 10 {}
 C {supply_vss.sym} 1280 10 0 0 {name=l14 lab=VSS}
-C {nmos4.sym} 1360 -100 0 0 {name=XMN5 W_sky130=67.3 L_sky130=4 W_sg13g2=1u L_sg13g2=1u}
+C {nmos4.sym} 1360 -100 0 0 {name=XMN5 W_sky130=12.1 L_sky130=4 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1380 -100 0 1 {name=l15 lab=VSS}
 N 1380 -130 1380 -200 {}
 N 1380 -200 1440 -200 {}
 N 1380 -70 1380 -40 {}
 C {lab_pin.sym} 1380 -40 0 1 {name=l16 lab=S5}
-C {resd.sym} 1380 -10 0 0 {name=XRS5 W_sky130=0.35 L_sky130=53.252 W_sg13g2=1u L_sg13g2=1u}
+C {resd.sym} 1380 -10 0 0 {name=XRS5 W_sky130=0.69 L_sky130=16.828 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1360 -10 0 0 {name=l17 lab=VSS}
 N 1380 20 1380 40 {}
 C {supply_vss.sym} 1380 40 0 0 {name=l18 lab=VSS}
 C {mirror.sym} 1800 -200 0 0 {name=XMIR}
 N 1800 -280 1800 -300 {}
 C {supply_vdd.sym} 1800 -300 0 0 {name=l19 lab=VDD}
-C {pstack.sym} 1500 -260 0 0 {name=XMPD W_sky130=7.17 W_sg13g2=1u}
+C {pmos4.sym} 1500 -260 0 0 {name=XMPD W_sky130=0.53 L_sky130=2 W_sg13g2=1u L_sg13g2=1u}
 N 1520 -290 1520 -310 {}
 C {supply_vdd.sym} 1520 -310 0 0 {name=l20 lab=VDD}
 N 1520 -260 1520 -290 {}
@@ -111,14 +111,14 @@ C {lab_pin.sym} 1640 -40 0 1 {name=l22 lab=A}
 C {bjt_array.sym} 1700 360 0 0 {name=XQ}
 N 1700 420 1700 440 {}
 C {supply_vss.sym} 1700 440 0 0 {name=l23 lab=VSS}
-C {res3.sym} 1580 40 0 0 {name=XRAT W_sky130=2.85 L_sky130=201.880 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1580 40 0 0 {name=XRAT W_sky130=2.85 L_sky130=282.632 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1560 40 0 0 {name=l24 lab=VSS}
 N 1640 -40 1580 -40 {}
 N 1580 -40 1580 10 {}
 N 1580 70 1580 100 {}
 N 1580 100 1580 130 {}
 C {lab_pin.sym} 1580 100 0 0 {name=l25 lab=AT}
-C {res3.sym} 1580 160 0 0 {name=XRAB W_sky130=1.41 L_sky130=880.498 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1580 160 0 0 {name=XRAB W_sky130=1.41 L_sky130=841.364 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1560 160 0 0 {name=l26 lab=VSS}
 N 1580 190 1580 210 {}
 C {supply_vss.sym} 1580 210 0 0 {name=l27 lab=VSS}
@@ -128,20 +128,20 @@ N 920 -220 960 -220 {}
 N 1800 -120 1800 -40 {}
 N 1800 -40 1800 130 {}
 C {lab_pin.sym} 1800 -40 0 1 {name=l28 lab=B}
-C {res3.sym} 1800 160 0 0 {name=XR0 W_sky130=2.85 L_sky130=193.447 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1800 160 0 0 {name=XR0 W_sky130=2.85 L_sky130=188.751 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1780 160 0 0 {name=l29 lab=VSS}
 N 1800 190 1800 260 {}
 N 1800 260 1720 260 {}
 N 1720 260 1720 300 {}
 C {lab_pin.sym} 1800 260 0 1 {name=l30 lab=E2}
-C {res3.sym} 1740 60 0 0 {name=XRBT W_sky130=2.85 L_sky130=201.880 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1740 60 0 0 {name=XRBT W_sky130=2.85 L_sky130=282.632 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1720 60 0 0 {name=l31 lab=VSS}
 N 1800 -40 1740 -40 {}
 N 1740 -40 1740 30 {}
 N 1740 90 1740 120 {}
 N 1740 120 1740 150 {}
 C {lab_pin.sym} 1740 120 0 1 {name=l32 lab=BT}
-C {res3.sym} 1740 180 0 0 {name=XRBB W_sky130=1.41 L_sky130=880.498 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1740 180 0 0 {name=XRBB W_sky130=1.41 L_sky130=841.364 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1720 180 0 0 {name=l33 lab=VSS}
 N 1740 210 1740 230 {}
 C {supply_vss.sym} 1740 230 0 0 {name=l34 lab=VSS}
@@ -153,7 +153,7 @@ N 1260 -220 1240 -220 {}
 N 1960 -120 1960 -40 {}
 N 1960 -40 1960 130 {}
 N 1960 -40 2100 -40 {}
-C {res3.sym} 1960 160 0 0 {name=XR3 W_sky130=1.41 L_sky130=474.867 W_sg13g2=1u L_sg13g2=1u}
+C {res3.sym} 1960 160 0 0 {name=XR3 W_sky130=1.41 L_sky130=473.908 W_sg13g2=1u L_sg13g2=1u}
 C {lab_pin.sym} 1940 160 0 0 {name=l35 lab=VSS}
 N 1960 190 1960 210 {}
 C {supply_vss.sym} 1960 210 0 0 {name=l36 lab=VSS}
@@ -174,7 +174,7 @@ N 400 430 460 430 {}
 N 240 480 220 480 {}
 N 220 480 220 620 {}
 N 220 620 660 620 {}
-C {pstack.sym} 440 360 0 0 {name=XMSC W_sky130=3.59 W_sg13g2=1u}
+C {pstack.sym} 440 360 0 0 {name=XMSC W_sky130=3.58 W_sg13g2=1u}
 N 460 330 460 310 {}
 C {supply_vdd.sym} 460 310 0 0 {name=l41 lab=VDD}
 N 460 360 460 330 {}

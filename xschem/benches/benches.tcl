@@ -48,11 +48,11 @@ proc schematic {name source control {guesses ""}} {
 }
 
 schematic dc "{vdd}" [mirlaw::bench_dc xdut $voltages $supply $vref]
-schematic tc "{vdd}" [mirlaw::bench_tc $voltages $supply $vref] \
+schematic tc "{vdd}" [mirlaw::bench_tc xdut $voltages $supply] \
     ".param tguess=0\n[mirlaw::nodeset_line xdut [dict get $kit block nodeset] [dict get $kit block nodeset_slopes]]"
-schematic line "{vdd}" [mirlaw::bench_line $voltages $vref]
-schematic psrr "{vdd} ac 1" [mirlaw::bench_psrr $voltages $supply $vref]
-schematic noise "{vdd} ac 1" [mirlaw::bench_noise $voltages $supply $vref]
+schematic line "{vdd}" [mirlaw::bench_line xdut $voltages]
+schematic psrr "{vdd} ac 1" [mirlaw::bench_psrr xdut $voltages $supply]
+schematic noise "{vdd} ac 1" [mirlaw::bench_noise xdut $voltages $supply]
 # The start-up transients begin from every node at 0 V, and ngspice takes
 # the node guesses as initial values under uic, so the guesses carry a
 # factor that the bench sets to 0 before them.

@@ -21,7 +21,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 if {[catch {
     set kit [mirlaw::kit $kit_name]
-    set result [mirlaw::loop::probe $kit $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cell G $env(SIGNOFF_DIR)]
+    set result [mirlaw::loop::probe $kit $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cell G $env(SIGNOFF_DIR) \
+        [mirlaw::core_state xdut \$temp]]
 } message]} {
     puts stderr "loop: $message"
     exit 1

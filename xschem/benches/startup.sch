@@ -14,7 +14,7 @@ C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}
 C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
 .param tramp=10u ns=1 tguess=0
-.nodeset v(xdut.g)=\\\{ns*(vdd-1.65)\\\} v(xdut.x)=\\\{ns*(0.8 + -0.0017 * tguess)\\\} v(xdut.y)=\\\{ns*(1.0 + -0.0012 * tguess)\\\} v(xdut.a)=\\\{ns*(0.72 + -0.0019 * tguess)\\\} v(xdut.b)=\\\{ns*(0.72 + -0.0019 * tguess)\\\} v(xdut.at)=\\\{ns*(0.65 + -0.0017 * tguess)\\\} v(xdut.bt)=\\\{ns*(0.65 + -0.0017 * tguess)\\\} v(xdut.e2)=\\\{ns*(0.68 + -0.0021 * tguess)\\\} v(xdut.t)=\\\{ns*(1.7 + -0.0038 * tguess)\\\} v(xdut.s5)=\\\{ns*(0.02)\\\} v(xdut.tb)=\\\{ns*(vdd-1.0 + 0.002 * tguess)\\\} v(xdut.nb)=\\\{ns*(0.8 + -0.0016 * tguess)\\\} v(xdut.sn)=\\\{ns*(1.4 + -0.0004 * tguess)\\\} v(xdut.sd)=\\\{ns*(0)\\\} v(xdut.su1)=\\\{ns*(vdd-0.8)\\\} v(xdut.su2)=\\\{ns*(vdd-0.4)\\\} v(xdut.sh)=\\\{ns*(1.4 + -0.0012 * tguess)\\\}
+.nodeset v(xdut.g)=\\\{ns*(vdd-1.6)\\\} v(xdut.x)=\\\{ns*(0.93 + -0.0011 * tguess)\\\} v(xdut.y)=\\\{ns*(0.935 + -0.0011 * tguess)\\\} v(xdut.a)=\\\{ns*(0.707 + -0.00197 * tguess)\\\} v(xdut.b)=\\\{ns*(0.707 + -0.00197 * tguess)\\\} v(xdut.at)=\\\{ns*(0.608 + -0.00168 * tguess)\\\} v(xdut.bt)=\\\{ns*(0.608 + -0.00168 * tguess)\\\} v(xdut.e2)=\\\{ns*(0.657 + -0.00213 * tguess)\\\} v(xdut.t)=\\\{ns*(1.63 + -0.0036 * tguess)\\\} v(xdut.s5)=\\\{ns*(0.017)\\\} v(xdut.tb)=\\\{ns*(vdd-1.0 + 0.0019 * tguess)\\\} v(xdut.nb)=\\\{ns*(0.778 + -0.0016 * tguess)\\\} v(xdut.sn)=\\\{ns*(1.4 + -0.0004 * tguess)\\\} v(xdut.sd)=\\\{ns*(0)\\\} v(xdut.su1)=\\\{ns*(vdd-0.8)\\\} v(xdut.su2)=\\\{ns*(vdd-0.4)\\\} v(xdut.sh)=\\\{ns*(1.4 + -0.0012 * tguess)\\\}
 .option reltol=1e-5
 .control
 alterparam tguess = $temp
@@ -22,15 +22,18 @@ reset
 set num_threads=1
 optran 1 1 1 1e-12 1e-11 0
 op
+let out = 1
 let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1) + (v(vref) lt 0.54) + (v(vref) gt 0.66)
 if out > 0
 optran 0 1 1 1e-12 1e-11 0
 option gmin=1e-15
 op
+let out = 1
 let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1) + (v(vref) lt 0.54) + (v(vref) gt 0.66)
 if out > 0
 option gmin=1e-12 gminsteps=0
 op
+let out = 1
 let out = (v(xdut.a) lt -0.1) + (v(xdut.a) gt v(vdd) + 0.1) + (v(xdut.b) lt -0.1) + (v(xdut.b) gt v(vdd) + 0.1) + (v(xdut.e2) lt -0.1) + (v(xdut.e2) gt v(vdd) + 0.1) + (v(xdut.at) lt -0.1) + (v(xdut.at) gt v(vdd) + 0.1) + (v(xdut.bt) lt -0.1) + (v(xdut.bt) gt v(vdd) + 0.1) + (v(xdut.g) lt -0.1) + (v(xdut.g) gt v(vdd) + 0.1) + (v(xdut.nb) lt -0.1) + (v(xdut.nb) gt v(vdd) + 0.1) + (v(xdut.tb) lt -0.1) + (v(xdut.tb) gt v(vdd) + 0.1) + (v(xdut.t) lt -0.1) + (v(xdut.t) gt v(vdd) + 0.1) + (v(xdut.y) lt -0.1) + (v(xdut.y) gt v(vdd) + 0.1) + (v(xdut.x) lt -0.1) + (v(xdut.x) gt v(vdd) + 0.1) + (v(xdut.s5) lt -0.1) + (v(xdut.s5) gt v(vdd) + 0.1) + (v(xdut.sn) lt -0.1) + (v(xdut.sn) gt v(vdd) + 0.1) + (v(xdut.su1) lt -0.1) + (v(xdut.su1) gt v(vdd) + 0.1) + (v(xdut.su2) lt -0.1) + (v(xdut.su2) gt v(vdd) + 0.1) + (v(xdut.sd) lt -0.1) + (v(xdut.sd) gt v(vdd) + 0.1) + (v(xdut.sh) lt -0.1) + (v(xdut.sh) gt v(vdd) + 0.1) + (v(vref) lt -0.1) + (v(vref) gt v(vdd) + 0.1) + (v(vref) lt 0.54) + (v(vref) gt 0.66)
 end
 option gmin=1e-12 gminsteps=10

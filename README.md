@@ -2,7 +2,7 @@
 
 mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows, which its start-up circuit still misses (signoff/pending). Its two matched cells are laid out and signed off.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows and the project's start-up peak row, which its start-up circuit still misses, and its loop reaches 8 kHz at all but one corner (signoff/pending). Its two matched cells are laid out and signed off.
 
 ## Characterize
 
@@ -47,7 +47,7 @@ The tests alone:
 | core deck | `core.tcl` | every sensitivity, from the core with kit devices and an ideal amplifier: 1 % steps of widths, lengths and IS, 1 mV of amplifier offset, and 1 mV in series with the gate of each mirror segment |
 | law-of-area split | `size.tcl`, `split.tcl` | area per part for the target sigma, the mirror term summed over its segments' own weights, the load referred through its own gm/ID, for each mirror form (one to four 20 um segments) and load form (one to six segments) |
 | headroom | `headroom.tcl`, `corners.tcl` | the chosen devices at their currents at 15 points (every corner of the lock at its own temperature and at -40 and 125 C, all at 2.0 V), held to the rules below |
-| second stage and loop | `amplifier.tcl` | MN5's degeneration, the tail current and C_X, each choice run through the `loop` bench at every corner; R0 set for the least box TC and R3 for VREF at tt, both on the block |
+| second stage and loop | `amplifier.tcl` | for each tail current from the largest: k again from the pair's VSG at that current, MPD's width for its current at tt and RS5 for its drop at MPD's highest current, MN5's width so that X sits at Y at tt, and a shorter or wider load where the pair's drains lack headroom; then C_X for the unity-gain frequency, R0 for the least box TC and R3 for VREF at tt, each choice judged by the `loop`, `tc` and `dc` benches at every corner |
 | area estimate | `area.tcl` | one line per part at the densities of landed cells |
 | writing | `write.tcl` | sizes, schematic attributes and cell netlists, only after every step has passed |
 
@@ -60,8 +60,11 @@ The headroom rules hold at every point. A rule just past its bound stops `size`.
 | VDS - VDSAT of every device of the core, amplifier and bias (a stack at its drain-side segment) | at least 50 mV |
 | VDS - VDSAT of the start-up's sense and hysteresis copies at the trip point | at least 50 mV |
 | MN5's VDS and the tail's VSD | at least 150 mV |
+| the pair's VSD beside the higher of X and Y, less the larger of its VDSAT and five thermal voltages | at least 50 mV |
 
-`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/`. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`.
+The second stage is accepted when the `loop` bench gives 50 degrees and 8 kHz at every corner of the lock, `tc` 25 ppm/C or less and `dc` 150 mV of MN5 VDS and tail VSD, all with C_X within the area limit. A stage that meets all but the frequency is kept only when no tail meets them all, and then the slowest corner is printed. Every corner must give every figure, so a bench that gives none at one corner fails the step. `size` prints each corner's start-up budget from the loop's unity-gain frequency, a release at 30 us with 30 % error and then linear settling to 1 %. MPD is one short device whose current is read from the point decks, and C_X is drawn in both MIM layers of the kit, counted at 2.8 fF/um2 of footprint.
+
+`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees and 25 ppm/C at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/`. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`.
 
 The block has one topology for both kits, drawn by hand in `xschem/banba.sch` with the bias, the error amplifier and the core from left to right and the start-up below. Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and `size` rewrites only the attributes of its kit, never the drawing. The symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`, with the supply marks `xschem/supply_vdd.sym` and `xschem/supply_vss.sym`) read only their own kit's pair, and the kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
@@ -96,9 +99,9 @@ The benches hold the block to the rows of the specification. signoff runs each o
 
 The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
 
-Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V, and VREF within half and one and a half times its design value. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. A point outside is solved again with gmin stepping down to 1e-15, then by source stepping alone, and a point that stays outside gives no figure and ends the run with status 1. signoff runs ngspice under the kit's `hsa` compatibility mode, in which gmin stepping once ended on a false point (B at 3.19 V at ss_cold_2v0_rlow and 2.2 V) that source stepping did not. The line bench starts each point by gmin stepping rather than plain Newton, because a Newton start overflowed a resistor body at fs_cold_3v6_rhigh and 2.1 V, which ngspice reports as an error. The other benches start by plain Newton, which tc needs. ngspice's last resort, a transient that it reports as the operating point, is cut to 10 ps so that it fails with an error, because at its default of 10 us it ended on states that were no operating point but lay inside the rails. The node guesses of `tc` follow the temperature and those of `line` follow the supply, and every bench runs at a reltol of 1e-5. The runs behind this are in `doc/design_review.rst` (finding 20).
+Every operating point that a bench solves or linearises around is checked net by net: each net of the block must lie between -0.1 V and the supply plus 0.1 V, and the core must be in its real state. The kit's xhigh_po model turns to negative resistance at large voltages, so the solver can land on false solutions with nets far outside the rails. The core's state is read from node voltages alone, so that it holds on an extracted netlist: the drop across R0, V(B) - V(E2), must reach half of VT ln 8 at the run's temperature (26.9 mV at 27 C, where the real state drops about 54 mV), and the amplifier's inputs AT and BT must lie within 20 mV of each other. A band on VREF cannot tell the states apart, because a false low-current state sat at VREF 0.31 V while MP3 at half width is a real state at about 0.30 V, which must give its figure. A point that fails is solved again with gmin stepping down to 1e-15, then by source stepping alone, and a point that still fails gives no figure and ends the run with status 1. signoff runs ngspice under the kit's `hsa` compatibility mode, in which gmin stepping once ended on a false point (B at 3.19 V at ss_cold_2v0_rlow and 2.2 V) that source stepping did not. The line bench starts each point by gmin stepping rather than plain Newton, because a Newton start overflowed a resistor body at fs_cold_3v6_rhigh and 2.1 V, which ngspice reports as an error. The other benches start by plain Newton, which tc needs. ngspice's last resort, a transient that it reports as the operating point, is cut to 10 ps so that it fails with an error, because at its default of 10 us it ended on states that were no operating point but lay inside the rails. The node guesses of `tc` follow the temperature and those of `line` follow the supply, and every bench runs at a reltol of 1e-5. The runs behind this are in `doc/design_review.rst` (finding 20).
 
-The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
+The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails or off the real state of the core, where the netlist lacks one of the nets B, E2, AT and BT that the core's guard reads, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
 
 `startup` first solves its operating point by the guarded steps of `dc` and fails unless VREF there lies within 10 % of the design value, so a dead core or a wrong state gives no figure. Its node guesses follow the corner's temperature, because from the guesses at 0 C a mismatch sample at ss, -40 C and 2.0 V failed every solver step and ngspice's transient fallback then never returned. ngspice takes node guesses as initial values under `uic`, so the bench scales its guesses by a parameter that it sets to 0 before the transients. A step of the supply at zero time stopped ngspice on a timestep too small at two corners, so the zero-current case ramps the supply in 100 ns. The row `vref_peak` (at most 1.0 V) is a project row that gates nothing until the block is laid out, like `mn5_vds` and `tail_vsd`, and the test `startup-peak-schematic` holds the schematic to it.
 
