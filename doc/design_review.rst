@@ -221,7 +221,7 @@ The resized block met every row on the schematic except the three start-up rows,
      - The loop must reach about 8 kHz at every corner, so C_X and the tail grow together, and the TC cost of the second stage is held by keeping X at Y.
      - In part. MN5's width is interpolated so that X sits at Y at tt, and X - Y stays within 13 mV over the ``tc`` sweep from -40 to 125 C at tt, ss_cold, ff_hot, fs_cold_3v6_rhigh and ss_cold_2v0_rlow (node voltages of the sign-off run's ``tc`` decks). A load of fewer segments lowers Y where the pair's drains lack headroom, a new rule (``pair_drain``) keeps five thermal voltages there, and the load's share of the split is priced again. The slowest corner is ff_hot_2v0_rhigh at 7.60 kHz, so the start-up budget (release at 30 us with 30 % error, then settling to 1 %) is 101.3 us there and 96.9 us at ss_hot, and the 8 kHz target is missed (``loop-ugf-every-corner``, listed as ``mirlaw:miss:loop-ugf-every-corner``). Tails of 0.25 and 0.2 needed a four-segment load whose split passed 50,000 um2 (53,673 and 53,443 um2). Tests: ``headroom-pair-drain``, ``headroom-pair-drain-thermal``, ``headroom-pair-drain-no-temp``, ``mn5-crossing``, ``mn5-crossing-short``, ``startup-budget-hand``, ``worst-figure-orders`` and ``worst-figure-missing``.
 
-The figures of this round come from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` and ``signoff run signoff/banba_sky130.toml`` on the tree committed as COMMIT. On that run the start-up, unchanged, settles within 100 us at tt, ff_hot and fs_cold_3v6_rhigh in both cases and misses at the other six corners, and VREF still peaks at up to 3.29 V.
+The figures of this round come from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` and ``signoff run signoff/banba_sky130.toml`` on the tree committed as ee1faf0. On that run the start-up, unchanged, settles within 100 us at tt, ff_hot and fs_cold_3v6_rhigh in both cases and misses at the other six corners, and VREF still peaks at up to 3.29 V.
 
 Cases from a second review
 ==========================
