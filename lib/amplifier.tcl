@@ -1,9 +1,10 @@
 # SECOND STAGE AND LOOP
-# The least degeneration of MN5 that the loop allows keeps its headroom,
-# and the tail current and C_X buy the phase margin instead: the tail sets
-# the first stage's gm and so the unity-gain frequency for a given C_X,
-# while the pair's offset in weak inversion does not depend on it. Each
-# choice is judged by the loop bench at every corner of the lock.
+# The tail sets the first stage's gm and so, with C_X, the loop's speed,
+# while the pair's offset in weak inversion does not depend on it. A larger
+# tail with C_X grown to match keeps more margin at the same unity-gain
+# frequency, because the pole at Y rises with the tail, so tails are tried
+# from the largest down. Each choice is judged by the loop, tc and dc
+# benches at every corner of the lock.
 
 proc mirlaw::choose_amplifier {kit spec hand design points corners folder} {
     set block [dict get $kit block]
