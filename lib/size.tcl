@@ -439,17 +439,23 @@ proc mirlaw::load_coefficient {kit design s_amp vt_n folder} {
         if {abs([dict get $values vref] / [dict get $design vref] - 1.0) > 0.2} {
             error "the load deck load$segments did not find the core's operating point"
         }
-        set sum 0.0
-        for {set index 1} {$index <= $segments} {incr index} {
-            set sum [expr {$sum + ([dict get $values load_share$index] / [dict get $values gm_id_pair]) ** 2}]
-        }
-        set coefficient [expr {$s_amp * $vt_n * sqrt(2.0 * $segments * $sum)}]
+        set coefficient [load_form_coefficient $values $segments $s_amp $vt_n]
         if {$best eq "" || $coefficient < [lindex $best 1]} {
             set best [list $segments $coefficient]
         }
     }
     dict set caller load segments [lindex $best 0]
     return [lindex $best 1]
+}
+
+# One load form's coefficient (input-referred, % um) from its segments'
+# shares of gm at tt against the pair's gm/ID.
+proc mirlaw::load_form_coefficient {values segments s_amp vt_n} {
+    set sum 0.0
+    for {set index 1} {$index <= $segments} {incr index} {
+        set sum [expr {$sum + ([dict get $values load_share$index] / [dict get $values gm_id_pair]) ** 2}]
+    }
+    return [expr {$s_amp * $vt_n * sqrt(2.0 * $segments * $sum)}]
 }
 
 # The load's part of the split for the form it holds now, after the second
@@ -460,11 +466,8 @@ proc mirlaw::reprice_load {kit design folder} {
     set values [point_values [dict get $outputs load] load]
     set load [dict get $design load]
     set segments [dict get $load segments]
-    set sum 0.0
-    for {set index 1} {$index <= $segments} {incr index} {
-        set sum [expr {$sum + ([dict get $values load_share$index] / [dict get $values gm_id_pair]) ** 2}]
-    }
-    set coefficient [expr {abs([dict get $design sensitivities voff]) * [dict get $design coefficients vt_n] * sqrt(2.0 * $segments * $sum)}]
+    set coefficient [load_form_coefficient $values $segments [expr {abs([dict get $design sensitivities voff])}] \
+        [dict get $design coefficients vt_n]]
     set area [expr {[dict get $load width] * [dict get $load length] * $segments}]
     dict set design split parts load [dict create device_area $area part_area [expr {2 * $area}] \
         sigma [expr {$coefficient / sqrt($area)}]]
