@@ -2,7 +2,7 @@
 Design review
 =============
 
-The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23, and studies of its start-up gave a fourth round, findings 24 to 31. Findings 24 to 30 are carried below. Finding 31 concerns the start-up circuit and is carried when that circuit is redesigned. Finding 11 was rejected. No limit of the specification was eased by any fix.
+The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23, and studies of its start-up gave a fourth round, findings 24 to 31. Findings 24 to 30 are carried in round four below. Finding 31 and the project's own start-up study (findings 32 to 36) are carried in round five. Finding 11 was rejected. No limit of the specification was eased by any fix.
 
 The numbering, failing cases and severities are those of the design review (Design review of the plan). The fixes are in the design document itself.
 
@@ -222,6 +222,62 @@ The resized block met every row on the schematic except the three start-up rows,
      - In part. MN5's width is interpolated so that X sits at Y at tt, and X - Y stays within 13 mV over the ``tc`` sweep from -40 to 125 C at tt, ss_cold, ff_hot, fs_cold_3v6_rhigh and ss_cold_2v0_rlow (node voltages of the sign-off run's ``tc`` decks). A load of fewer segments lowers Y where the pair's drains lack headroom, a new rule (``pair_drain``) keeps five thermal voltages there, and the load's share of the split is priced again. The slowest corner is ff_hot_2v0_rhigh at 7.60 kHz, so the start-up budget (release at 30 us with 30 % error, then settling to 1 %) is 101.3 us there and 96.9 us at ss_hot, and the 8 kHz target is missed (``loop-ugf-every-corner``, listed as ``mirlaw:miss:loop-ugf-every-corner``). Tails of 0.25 and 0.2 needed a four-segment load whose split passed 50,000 um2 (53,673 and 53,443 um2). Tests: ``headroom-pair-drain``, ``headroom-pair-drain-thermal``, ``headroom-pair-drain-no-temp``, ``mn5-crossing``, ``mn5-crossing-short``, ``startup-budget-hand``, ``worst-figure-orders`` and ``worst-figure-missing``.
 
 The figures of this round come from ``bin/mirlaw size -kit sky130A -spec spec/banba.tcl`` and ``signoff run signoff/banba_sky130.toml`` on the tree committed as ee1faf0. On that run the start-up, unchanged, settles within 100 us at tt, ff_hot and fs_cold_3v6_rhigh in both cases and misses at the other six corners, and VREF still peaks at up to 3.29 V.
+
+Round five: the start-up circuit
+================================
+
+Finding 31 came from the fourth study of the review. The project then studied start-up circuits on the loop of round four (issue 18): about fifty variants of the start-up on copies of the block netlist, each run with the project's own ``startup`` and ``dc`` benches through ``signoff sim --schematic`` at the nine corners of the lock, and the best with the 20-sample Monte Carlo at ss_cold and ff_cold. The helpers and the variants named below are in ``study/startup``. The best start-up was then built into ``size``, the schematic, the benches and the tests (``study/startup/integration.patch``), but it is not applied: its DC has a second state in the slow zone (finding 35). The landed start-up is therefore unchanged, and the three start-up rows stay on ``signoff/pending``.
+
+The start-up built in the patch has these devices. While SD is high, X is tied through two stacked nfet switches (MST, MST2, 4/1 um, gates on SDL) to XR, the drain of a replica of MN5 without its degeneration (MSR, MN5's length, MN5's width times exp(-drop / (n kT/q)), 6.5 or 6.7/4 um, source switched by MSS on SDL). The replica is fed from a switched supply RV (MSRS, 2/1 um pfet on SDB) by a copy of MPD (MPR, 0.53/2 um, gate on G) through 590 kOhm of xhigh_po and by 2.4 MOhm alone, so that X charges from zero towards MN5's final gate voltage. The tail is boosted by two 0.42/20 um nfets from TB to VSS with gates on SD. SD is pulled up by forty 0.42/20 um pfets in series with their gates on NB and kicked by a 20 x 20 um MIM capacitor from VDD, and pulled down by a sense copy on G (eight 0.42/20 um segments) into a 0.42/4 um diode, mirrored four times (MSN). A skewed inverter (SDB, 4/1 um nfet against a 0.42/10 um pfet) and a second inverter (SDL) drive the switches. After release RV is held at X (MSRX, 0.42/1 um on SDB), so no start-up node pulls on X.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 31
+     - The start-up's trip and its second state
+     - A sense that compares the core current times a resistor with an NMOS threshold trips at 0.5 to 0.6 of the final current with a spread across corners that no single resistor serves, and a start-up that regulates X and the core part-way forms an equilibrium in the slow zone where the benches' solves land.
+     - high
+     - The release is taken from the loop's own state and set apart from and above the start-up's regulation, every start-up node has a guess in the benches, and the amplifier is kept alive before release.
+     - Open. The study below kept the second state (finding 35). The benches' guard on the core's state gives no figure for a solve in the slow zone: ``bench-dc-core-drop``, ``bench-tc-core-drop``, ``bench-psrr-core-drop``, ``bench-dc-slow-zone``, ``bench-dc-core-inputs``, ``loop-core-real``, ``loop-core-false`` and ``loop-core-no-e2``. The start-up rows are covered by ``bench-startup-settle-99``, ``bench-startup-settle-101``, ``bench-startup-dead``, ``bench-startup-wrong-state`` and ``bench-startup-half-step``.
+   * - 32
+     - A current sense against a pull-up from the supply cannot place the release
+     - The landed start-up and the first variants (v1 to v4, v11 to v19) release where the sense copy's current outruns a pull-up fed from VDD. The pull-up follows the supply: five 0.42/20 um pfets in series with their gates on VSS carry 60 to 80 nA at 2.0 V and 340 to 430 nA at 3.6 V (a device deck at tt, ss, ff, sf and fs), a ratio of about five that a longer chain keeps. The release then fell at 0.2 to 0.6 of the final current depending on the supply, below the slow zone at 2.0 V, and the core fell back after release (v4 at tt released at VREF 0.35 V and relaxed with a period of about 25 us).
+     - high
+     - A release criterion that does not depend on the supply. A comparator on the drop across R0 (v5, v6, v20, v22, v23) and one on BT against AT (v8, v9) were tried; the first tripped on transients at its own tail's wake-up and released early, and the second, with a hold, left the amplifier saturated against the X charge.
+     - Open. ``study/startup`` (v4, v6, v9).
+   * - 33
+     - X's charge must be independent of the core's nonlinearity and bounded
+     - A copy on G of the mirror's stacked form feeds a replica that follows the mirror, while MN5 carries MPD's current; at ff_cold the short MPD carries most of G's current at low currents, so the replica held X at 0.86 V, where the kit's node guess for X at -40 C is 0.97 V, and the core stayed at VREF 0.05 to 0.1 V (v12a). A copy of MPD feeding a replica of MN5 runs away above the final current (the replica's VGS grows faster than MN5's with its small degeneration): at ss_hot the tie held X at 0.90 V, where the kit's node guess for X at 125 C is 0.82 V, and VREF at 1.4 to 1.6 V during the start-up (v28a).
+     - high
+     - The replica fed by MPD's copy through a series limit (590 kOhm) and by a seed resistor from zero (v26, v28a). The feed still depends on the supply, so the tie holds X 50 to 70 mV high at 3.3 and 3.6 V.
+     - In part. v26: all nine corners within 100 us (55 to 95 us), peaks 0.66 to 1.99 V. v28a: 53 to 93 us, and 80 of 80 Monte Carlo values within 1 % (slowest 97.3 us, worst 0.79 %).
+   * - 34
+     - Gates of start-up devices on X carry the supply onto X
+     - The pull-up chain gated by X (forty 0.42/20 um gates, about 1 pF from the supply's channel onto X) cut psrr_1k to 30.0 to 39.6 dB (v28a, ``psrr`` at nine corners; without the chain 56.0 dB at ss_hot). An off tie switch (4/1 um, gate at 0 V) from X to the replica, held at 0 V, leaked at 125 C and raised TC from 19.3 to 24.2 ppm/C at tt. Two such switches stacked still gave 26.0 ppm/C at ff_hot_2v0_rhigh in ``size``'s own ``tc`` run, over the project's 25 ppm/C.
+     - medium
+     - The chain gated by NB (v31a: psrr_1k 42.0 dB at worst, idle 14.5 to 46.6 nA). Two stacked tie switches, the replica's source switched off and RV held at X after release: TC 19.8 to 23.9 ppm/C at the nine corners with MSS 1/1 um. A 4/1 um MSS gave 31 ppm/C and a 0.42/2 um MSS 22.4 ppm/C but peaks of 2.5 to 3.0 V, because it weakens the replica's sink against the boosted amplifier.
+     - In the patch. ``tc`` and ``psrr`` at nine corners on the patched schematic.
+   * - 35
+     - The patched start-up has a second DC state in the slow zone
+     - The slow zone is a family of states with AT = BT. Along it the sense copy's current rises from zero while the pull-up is fed from the supply, so at some point of the family the two are equal and SD rests part-way, below the inverter's threshold, with the start-up off. The ``line`` bench found it at 2.9 V at tt (VREF 0.116 V, SD 0.63 V, B - E2 below 1 mV) and gave no figure at five of nine corners (six with other guesses for XT and XS), and ``noise`` gave none at ss_cold, while ``dc`` from no guesses at tt and 3.3 V landed in the real state. A comparator on the drop across R0 that shorts the sense in the slow zone (variant k, on the patched netlist) made the solves run past 4 minutes at six corners and lost two start-up corners.
+     - high
+     - Not fixed. A release whose threshold does not follow the supply is needed: a pull-up of fixed current (about 100 MOhm of xhigh_po, which the area does not allow, or a native device, whose VGS = 0 current in the kit is under 10 pA), or a comparator on the core's own state that does not trip on transients.
+     - Open. The patch's ``line`` and ``noise`` runs, and the study's variant k.
+   * - 36
+     - The start-up's peak
+     - In every variant that settled at all corners, VREF peaked at 1.3 to 2.3 V at the 3.3 and 3.6 V corners while the tie held X above its final value (v26, v28a, v31a, the patch). Three attempts: a wider replica (v27a to v27c) brought the highest peak to 1.17 to 1.40 V but ff_hot_2v0_rhigh to 127 to 154 us; a narrower copy of MPD, a longer limit or a weaker boost (v29a to v29c) left 1.66 to 1.75 V; a resistive tie (150 and 300 kOhm, v30a and v30b) raised it to 2.7 to 3.2 V.
+     - medium
+     - A feed of the replica that does not follow the supply (finding 35's cause as well).
+     - Open (``mirlaw:miss:startup-peak-schematic``).
+
+The patched start-up, on the schematic at the nine corners from ``signoff sim signoff/banba_sky130.toml`` with the patch applied to commit 67c236a and the schematic netlisted with the kit's values (``size`` was not rerun): ``startup`` 64.1 to 95.4 us in both cases and up to 0.79 % at 100 us (ff_hot_2v0_rhigh), peaks 0.71 to 2.31 V, idle current 14.5 to 46.6 nA (``dc``, read from the start-up's devices; at tt 35.10 nA against 35.1 nA through a 0 V source in their supply), ``tc`` 19.8 to 23.9 ppm/C, ``psrr`` 41.9 dB at worst, ``loop`` 52.3 to 67.4 degrees. ``size`` with the patch was started and stopped after the tie's leakage failed its 25 ppm/C at tail 0.15; it was not rerun after the fix.
 
 Cases from a second review
 ==========================
