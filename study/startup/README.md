@@ -3,7 +3,7 @@
 Study helpers and variant netlists, not product. Each variant replaces the
 start-up lines of `build/sky130/banba.spice` (build it first with `make all`)
 by the device lines of `NAME.sp`; `*guess NET VALUE` lines give the benches
-node guesses for the variant's nets. `stacks.sub` holds the two stacks the
+node guesses for the variant's nets. `stacks.sub`, typed out by `mkstack.tcl`, holds the two stacks the
 variants use (forty 0.42/20 um pfets, and a sense copy of eight 20 um
 segments).
 
