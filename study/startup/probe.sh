@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Study helper: bash probe.sh NAME CORNER CASE(ramp|zero) "nodes" [step_us] [bench-dir]
+# Study helper: bash probe.sh NAME CORNER CASE(ramp|zero) "nodes" [step_us]
+cd "$(dirname "$0")/../.."
 name=$1; corner=$2; case=$3; nodes=$4; step=${5:-5}
 src=study/startup/$name/out/spec/startup/$corner
 d=$(mktemp -d /tmp/probe.XXXX)
