@@ -2,7 +2,7 @@
 Design review
 =============
 
-The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23, and studies of its start-up gave a fourth round, findings 24 to 31. Findings 24 to 30 are carried in round four below. Finding 31 and the project's own start-up study (findings 32 to 36) are carried in round five. Finding 11 was rejected. No limit of the specification was eased by any fix.
+The design document (Banba reference and the mirlaw sizing tool) was reviewed before any design work. A first round covered ordinary operation, limits and mode changes, and the budgets (findings 1 to 11). Finding 12 came up after that round. The amplifier then changed to one two-stage topology for both kits, and a second round on the changed design gave findings 13 to 17. After the first sized SKY130 block was measured, a third round gave findings 18 to 23, and studies of its start-up gave a fourth round, findings 24 to 31. Findings 24 to 30 are carried in round four below. Finding 31 and the project's own start-up study (findings 32 to 37) are carried in round five. Finding 11 was rejected. No limit of the specification was eased by any fix.
 
 The numbering, failing cases and severities are those of the design review (Design review of the plan). The fixes are in the design document itself.
 
@@ -245,7 +245,7 @@ The start-up built in the patch has these devices. While SD is high, X is tied t
      - A sense that compares the core current times a resistor with an NMOS threshold trips at 0.5 to 0.6 of the final current with a spread across corners that no single resistor serves, and a start-up that regulates X and the core part-way forms an equilibrium in the slow zone where the benches' solves land.
      - high
      - The release is taken from the loop's own state and set apart from and above the start-up's regulation, every start-up node has a guess in the benches, and the amplifier is kept alive before release.
-     - Open. The study below kept the second state (finding 35). The benches' guard on the core's state gives no figure for a solve in the slow zone: ``bench-dc-core-drop``, ``bench-tc-core-drop``, ``bench-psrr-core-drop``, ``bench-dc-slow-zone``, ``bench-dc-core-inputs``, ``loop-core-real``, ``loop-core-false`` and ``loop-core-no-e2``. The start-up rows are covered by ``bench-startup-settle-99``, ``bench-startup-settle-101``, ``bench-startup-dead``, ``bench-startup-wrong-state`` and ``bench-startup-half-step``.
+     - Open. The study below kept the second state (finding 35); the landed start-up has one DC state at each of the 45 points of finding 37. The benches' guard on the core's state gives no figure for a solve in the slow zone: ``bench-dc-core-drop``, ``bench-tc-core-drop``, ``bench-psrr-core-drop``, ``bench-dc-slow-zone``, ``bench-dc-core-inputs``, ``loop-core-real``, ``loop-core-false`` and ``loop-core-no-e2``. The start-up rows are covered by ``bench-startup-settle-99``, ``bench-startup-settle-101``, ``bench-startup-dead``, ``bench-startup-wrong-state`` and ``bench-startup-half-step``.
    * - 32
      - A current sense against a pull-up from the supply cannot place the release
      - The landed start-up and the first variants (v1 to v4, v11 to v19) release where the sense copy's current outruns a pull-up fed from VDD. The pull-up follows the supply: five 0.42/20 um pfets in series with their gates on VSS carry 60 to 80 nA at 2.0 V and 340 to 430 nA at 3.6 V (a device deck at tt, ss, ff, sf and fs), a ratio of about five that a longer chain keeps. The release then fell at 0.2 to 0.6 of the final current depending on the supply, below the slow zone at 2.0 V, and the core fell back after release (v4 at tt released at VREF 0.35 V and relaxed with a period of about 25 us).
@@ -276,6 +276,12 @@ The start-up built in the patch has these devices. While SD is high, X is tied t
      - medium
      - A feed of the replica that does not follow the supply (finding 35's cause as well).
      - Open (``mirlaw:miss:startup-peak-schematic``).
+   * - 37
+     - The release window, from the block's DC states at every corner and supply
+     - ``study/startup/cut.tcl`` moves MN5's gate to a swept source (0 to 1.3 V in 1 mV steps) and reads X, which the amplifier and the start-up drive; every zero of X minus the source is a DC state of the closed loop. It was run on the dc decks of ``signoff sim signoff/banba_sky130.toml dc --schematic --samples 0`` at the nine corners of the lock and at 2.0, 2.5, 2.9, 3.3 and 3.6 V (45 points), for three netlists: the block without any start-up, the patched start-up and the landed one. Without a start-up the core has a stable state near zero (VREF at most 11 mV) and an unstable one between it and the real state at seven corners; that unstable state lies at VREF 0.022 to 0.074 V at the four hot corners, 0.040 V at ff_cold (2.0 V only), 0.061 to 0.163 V at tt (falling with the supply) and 0.224 to 0.269 V at fs_cold_3v6_rhigh, that is up to 45 % of the final 0.6 V; at ss_cold and ss_cold_2v0_rlow the core has the real state alone. A start-up must therefore act until the core is above that state, at every corner, and release below the real state. The patched start-up's release, where SD falls below 0.8 V along the sweep, lies at VREF 0.001 to 0.05 V at 2.0 V and at 0.16 to 0.44 V at 3.6 V, because its pull-up follows the supply. It has a second stable state at 14 of the 45 points: at 2.0 V at all nine corners (VREF 0.001 to 0.051 V with SD part-way at 0.34 to 0.62 V, so that in DC the start-up is off), at 2.5 and 2.9 V at tt and fs_cold_3v6_rhigh, and at 3.3 V at fs_cold_3v6_rhigh. Its transients still settle at the 2.0 V corners; since its start-up is off in DC there, they rest on the dynamics of SD (the kick capacitor from VDD and the time the sense takes to pull SD down), which was reasoned and not run apart. With the chain's gates on VSS instead of NB (variant v32, the same sweep) the second state stays at six points from 2.0 to 2.9 V (tt, ss_cold and ss_hot at 2.0 V, fs_cold_3v6_rhigh at 2.0, 2.5 and 2.9 V), and at ff_cold at 3.3 and 3.6 V and ff_hot_2v0_rhigh at 3.6 V the start-up no longer releases at the real state (VREF 0.65 to 0.82 V there). The landed start-up has the real state alone at all 45 points.
+     - high
+     - Not fixed. The window for a release is from 45 % to about 100 % of the final current over the corners, a ratio of about two, while a pull-up fed from the supply changes by five times or more from 2.0 to 3.6 V (finding 32). A release needs a threshold that follows neither the supply nor the corner within that ratio, or a core whose unstable state is lower.
+     - Open. The sweeps are study runs, not tests; their command is in ``study/startup/README.md``.
 
 The patched start-up, on the schematic at the nine corners from ``signoff sim signoff/banba_sky130.toml`` with the patch applied to commit 67c236a and the schematic netlisted with the kit's values (``size`` was not rerun): ``startup`` 64.1 to 95.4 us in both cases and up to 0.79 % at 100 us (ff_hot_2v0_rhigh), peaks 0.71 to 2.31 V, idle current 14.5 to 46.6 nA (``dc``, read from the start-up's devices; at tt 35.10 nA against 35.1 nA through a 0 V source in their supply), ``tc`` 19.8 to 23.9 ppm/C, ``psrr`` 41.9 dB at worst, ``loop`` 52.3 to 67.4 degrees. ``size`` with the patch was started and stopped after the tie's leakage failed its 25 ppm/C at tail 0.15; it was not rerun after the fix.
 

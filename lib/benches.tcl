@@ -120,7 +120,7 @@ proc mirlaw::nodeset_line {instance guesses {slopes ""} {factor ""}} {
 # Each returns the control lines of one bench. A bench that cannot give a
 # figure says why and quits with status 1, which voids the run.
 
-proc mirlaw::bench_dc {instance voltages supply vref} {
+proc mirlaw::bench_dc {instance voltages supply vref {idle ""}} {
     set text [rails_setup]
     append text [required_op $voltages $supply 0 [core_state $instance \$temp]]
     append text "let vref = v(vref)\nlet vref_err_pct = (v(vref) / $vref - 1) * 100\nlet idd_ua = -i(vdd) * 1e6\n"
@@ -131,7 +131,31 @@ proc mirlaw::bench_dc {instance voltages supply vref} {
     append text "let mn5_vds_mv = (v($instance.g) - v($instance.s5)) * 1e3\n"
     append text "let tail_vsd_mv = ($supply - v($instance.t)) * 1e3\n"
     append text "print mn5_vds_mv tail_vsd_mv\n"
+
+    # The start-up's idle current: the current of every start-up device
+    # that draws from the supply, read from the devices, so only on the
+    # schematic.
+    if {$idle ne ""} {
+        append text "let startup_idle_na = ([join [lmap probe $idle {string cat "abs($probe\[id\])"}] { + }]) * 1e9\n"
+        append text "print startup_idle_na\n"
+    }
     return $text
+}
+
+# The start-up's devices that draw from the supply, as device probes: the
+# supply end of the pull-up chain (MSU3), each sense copy (MSC and MSH,
+# stacks of the mirror's segments in series, read at their first segment,
+# which every stack has) and the X charger MSX, whose drain is on the
+# supply.
+proc mirlaw::startup_supply_probes {kit instance} {
+    set pfet [string tolower [dict get $kit devices [dict get $kit block pfet] subckt]]
+    set nfet [string tolower [dict get $kit devices [dict get $kit block nfet] subckt]]
+    set probes {}
+    foreach device {xmsu3 xmsc.x1 xmsh.x1} {
+        lappend probes "@m.$instance.$device.m$pfet"
+    }
+    lappend probes "@m.$instance.xmsx.m$nfet"
+    return $probes
 }
 
 # Box method over -40 to 125 C in 5 C steps. The node guesses follow the

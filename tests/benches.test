@@ -23,7 +23,15 @@ proc stand_in {vref x {levels {}}} {
             append text "v$net $net VSS $level\n"
         }
     }
-    append text "bx x VSS v = $x\n.ends\n"
+    append text "bx x VSS v = $x\n"
+    # The start-up devices whose currents the dc bench reads, as level-1
+    # devices with every terminal on VDD, so that they draw nothing
+    append text "XMSU3 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5\nXMSX VDD VDD VDD VDD sky130_fd_pr__nfet_g5v0d10v5\n"
+    append text "XMSC VDD VDD VDD VDD stub_stack\nXMSH VDD VDD VDD VDD stub_stack\n.ends\n"
+    append text ".model stub_pmos pmos level=1\n.model stub_nmos nmos level=1\n"
+    append text ".subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b\nmsky130_fd_pr__pfet_g5v0d10v5 d g s b stub_pmos w=1u l=1u\n.ends\n"
+    append text ".subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b\nmsky130_fd_pr__nfet_g5v0d10v5 d g s b stub_nmos w=1u l=1u\n.ends\n"
+    append text ".subckt stub_stack d g s b\nX1 d g s b sky130_fd_pr__pfet_g5v0d10v5\n.ends\n"
 }
 
 proc write_deck {path text} {
@@ -455,4 +463,93 @@ test startup-peak-schematic {VREF stays at or below 1.0 V during start-up at eve
         }
     }
     expr {$seen == 0 ? "no run" : $high}
+} -result {}
+
+# THE START-UP'S IDLE CURRENT
+# A copy of the block netlist with its text changed by a map inside the
+# banba subcircuit, written to the scratch folder.
+proc block_copy {name changes {extra ""}} {
+    global scratch
+    set handle [open [file join $::root build sky130 banba.spice]]
+    set text [read $handle]
+    close $handle
+    set start [string first ".subckt banba " $text]
+    set end [string first ".ends" $text $start]
+    set block [string range $text $start [expr {$end - 1}]]
+    foreach {old new} $changes {
+        if {[string first $old $block] < 0} {
+            error "block_copy: no line $old in the block"
+        }
+    }
+    set block [string map $changes $block]
+    set copy "[string range $text 0 [expr {$start - 1}]]$block$extra[string range $text $end end]"
+    set path [file join $scratch $name.spice]
+    write_deck $path $copy
+    return [list $path [file join $::root netlist sky130A mirror.spice] [file join $::root netlist sky130A bjt_array.spice]]
+}
+
+# The dc bench reads the start-up's idle current from its devices; a second
+# simulation routes the supply pins of the same devices through a 0 V
+# source and reads that source. The two agree within 1 % at tt.
+test startup-idle-second-simulation {the idle current against a 0 V source in the start-up's supply} -body {
+    set bench [run_block dc 3.3]
+    set changes {"XMSU3 SU2 VSS VDD VDD" "XMSU3 SU2 VSS VDDS VDD" "XMSC SN G VDD VDD" "XMSC SN G VDDS VDD"
+        "XMSH SH G VDD VDD" "XMSH SH G VDDS VDD" "XMSX VDD SD X VSS" "XMSX VDDS SD X VSS"}
+    set netlists [block_copy idle_probe $changes "VSUP VDD VDDS 0\n"]
+    set text [string map {"print startup_idle_na" "print startup_idle_na\nlet supply_na = i(v.xdut.vsup) * 1e9\nprint supply_na"} \
+        [bench_text dc]]
+    set copy [run_block idle_probe 3.3 $text nominal 27 $netlists]
+    set idle [dict get $bench startup_idle_na]
+    set supply [dict get $copy supply_na]
+    list [expr {$idle > 1.0}] [expr {abs($idle / $supply - 1) < 0.01}]
+} -result {1 1}
+
+# The corners at which the dc bench's idle figure, as signoff sim prints
+# it, is over the limit or missing; "no run" where no dc line was printed.
+proc idle_over {output limit} {
+    set over {}
+    set seen 0
+    foreach line [split $output \n] {
+        if {![regexp {^dc (\S+)(?: mismatch)?: } $line -> corner]} {
+            continue
+        }
+        incr seen
+        set number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?}
+        if {![regexp "startup_idle_na=($number)(?:\\.\\.($number))?(?:\[,(\]|\$)" $line -> low high]} {
+            lappend over "$corner (no figure)"
+            continue
+        }
+        set value [expr {$high eq "" ? $low : max($low, $high)}]
+        if {![string is double -strict $value]} {
+            lappend over "$corner (no figure)"
+        } elseif {$value > $limit} {
+            lappend over $corner
+        }
+    }
+    expr {$seen == 0 ? "no run" : $over}
+}
+
+test idle-over-limit {a figure just past the limit is over, one just under is not} -body {
+    idle_over "dc tt: vref=0.6, startup_idle_na=50.01\ndc ss_hot: vref=0.6, startup_idle_na=49.99" 50
+} -result tt
+
+test idle-over-order {the higher of two corners is found in either order} -body {
+    list [idle_over "dc tt: startup_idle_na=40\ndc ff_hot: startup_idle_na=60" 50] \
+        [idle_over "dc ff_hot: startup_idle_na=60\ndc tt: startup_idle_na=40" 50]
+} -result {ff_hot ff_hot}
+
+test idle-over-spread {of a printed spread, the higher end counts} -body {
+    idle_over "dc tt mismatch: startup_idle_na=34.8..50.2(sigma 0.1)" 50
+} -result tt
+
+test idle-over-garbled {a dc line without a readable idle figure is over; no dc line is no run} -body {
+    list [idle_over "dc tt: vref=0.6, idd_ua=4.8" 50] [idle_over "dc tt: startup_idle_na=abc" 50] \
+        [idle_over "sim: nothing" 50]
+} -result {{{tt (no figure)}} {{tt (no figure)}} {no run}}
+
+# The schematic at every corner of the lock: the idle row is a stretch row
+# until the block is laid out, so this test holds the schematic to it.
+test startup-idle-schematic {the start-up draws at most 50 nA after release at every corner} -body {
+    catch {exec signoff sim [file join $::root signoff banba_sky130.toml] dc --schematic --samples 0 2>@1} output
+    idle_over $output 50
 } -result {}

@@ -47,7 +47,7 @@ proc schematic {name source control {guesses ""}} {
     close $handle
 }
 
-schematic dc "{vdd}" [mirlaw::bench_dc xdut $voltages $supply $vref]
+schematic dc "{vdd}" [mirlaw::bench_dc xdut $voltages $supply $vref [mirlaw::startup_supply_probes $kit xdut]]
 schematic tc "{vdd}" [mirlaw::bench_tc xdut $voltages $supply] \
     ".param tguess=0\n[mirlaw::nodeset_line xdut [dict get $kit block nodeset] [dict get $kit block nodeset_slopes]]"
 schematic line "{vdd}" [mirlaw::bench_line xdut $voltages]

@@ -46,5 +46,7 @@ print vref vref_err_pct idd_ua
 let mn5_vds_mv = (v(xdut.g) - v(xdut.s5)) * 1e3
 let tail_vsd_mv = (v(vdd) - v(xdut.t)) * 1e3
 print mn5_vds_mv tail_vsd_mv
+let startup_idle_na = (abs(@m.xdut.xmsu3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmsc.x1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmsh.x1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmsx.msky130_fd_pr__nfet_g5v0d10v5[id])) * 1e9
+print startup_idle_na
 .endc
 "}

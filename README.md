@@ -89,7 +89,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `dc` | operating point | `vref`, `vref_err_pct` against 0.6 V, `idd_ua`, `mn5_vds_mv` (V(G) - V(S5)), `tail_vsd_mv` (VDD - V(T)) |
+| `dc` | operating point | `vref`, `vref_err_pct` against 0.6 V, `idd_ua`, `mn5_vds_mv` (V(G) - V(S5)), `tail_vsd_mv` (VDD - V(T)), `startup_idle_na` (the start-up's current after release) |
 | `tc` | one operating point per temperature, -40 to 125 C in 5 C steps | `tc_ppm` by the box method, (max - min) / (mean x 165 K) |
 | `line` | one operating point per supply value, 2.0 to 3.6 V in 100 mV steps | `reg_mv_per_v`, (max - min) / 1.6 V |
 | `loop` | two ac runs through a probe in net G | `pm_deg`, `gain_db` (at 0.01 Hz), `ugf_hz` |
@@ -103,7 +103,7 @@ Every operating point that a bench solves or linearises around is checked net by
 
 The loop is a `command` bench, `xschem/benches/loop.tcl`, because signoff puts the extracted netlist in place of the block and a deck cannot cut a net. The script reads the netlist that signoff hands it, splits net G into a drive side (NMOS drains and capacitor terminals, so MN5 and the start-up pull-down) and a load side (every PMOS terminal, so MPD's diode stays whole), and inserts a 0 V source and a current source between the two halves. Both ac runs go through one ngspice process, and Middlebrook's formula combines them, T = (Tv Ti - 1) / (Tv + Ti + 2). The script fails where G is missing, where a side of the cut is empty or a device on G has no side, where the operating point stays outside the rails or off the real state of the core, where the netlist lacks one of the nets B, E2, AT and BT that the core's guard reads, where ngspice reports an error, and where T is not a negative-feedback gain above 1 at low frequency. So far the script has run on the schematic netlist only, because the block is not laid out yet.
 
-`startup` first solves its operating point by the guarded steps of `dc` and fails unless VREF there lies within 10 % of the design value, so a dead core or a wrong state gives no figure. Its node guesses follow the corner's temperature, because from the guesses at 0 C a mismatch sample at ss, -40 C and 2.0 V failed every solver step and ngspice's transient fallback then never returned. ngspice takes node guesses as initial values under `uic`, so the bench scales its guesses by a parameter that it sets to 0 before the transients. A step of the supply at zero time stopped ngspice on a timestep too small at two corners, so the zero-current case ramps the supply in 100 ns. The row `vref_peak` (at most 1.0 V) is a project row that gates nothing until the block is laid out, like `mn5_vds` and `tail_vsd`, and the test `startup-peak-schematic` holds the schematic to it.
+`startup` first solves its operating point by the guarded steps of `dc` and fails unless VREF there lies within 10 % of the design value, so a dead core or a wrong state gives no figure. Its node guesses follow the corner's temperature, because from the guesses at 0 C a mismatch sample at ss, -40 C and 2.0 V failed every solver step and ngspice's transient fallback then never returned. ngspice takes node guesses as initial values under `uic`, so the bench scales its guesses by a parameter that it sets to 0 before the transients. A step of the supply at zero time stopped ngspice on a timestep too small at two corners, so the zero-current case ramps the supply in 100 ns. The row `vref_peak` (at most 1.0 V) is a project row that gates nothing until the block is laid out, like `mn5_vds` and `tail_vsd`, and the test `startup-peak-schematic` holds the schematic to it. `dc` reads the start-up's idle current from the devices that draw it from the supply (the pull-up chain's top device, the sense copies MSC and MSH and the X charger), so it has a figure on the schematic only; the project row `startup_idle` (at most 50 nA) gates nothing, the test `startup-idle-schematic` holds the schematic to it, and `startup-idle-second-simulation` compares the figure at tt with a 0 V source in those devices' supply.
 
 `psrr` and `noise` solve their operating point by the same guarded steps and keep the solver settings that gave it, so the ac and noise analyses linearise around that point. A noise figure that is not a positive number voids the run, because the kit can give a fully-on nfet_g5v0d10v5 negative thermal noise.
 

@@ -24,3 +24,16 @@ valid; the product benches of `integration.patch` are.
 five, built into `size`, the schematic, the benches and the tests. It is not
 applied, because its DC has a second state in the slow zone. The figures of
 each variant are in that round.
+
+`cut.tcl` finds the block's DC states by cutting the loop at MN5's gate
+(round five, finding 37):
+
+    signoff sim signoff/banba_sky130.toml dc --schematic --samples 0 -j 8 --out RUN
+    tclsh study/startup/cut.tcl RUN CORNER VDD [CELLS]
+
+It prints each state (stable or not, its VREF and SD) and writes the sweep
+to `RUN/cut/`. CELLS is a changed copy of `RUN/spec/dc/CORNER/cells.spice`:
+the block without a start-up is that file without its start-up devices
+(the lines of XCSU, XMSU, XMSC, XMSN, XMSI, XMSL, XMSB, XMSR, XMPR, XRSX,
+XMST and XMSS, with the patch applied), and variant v32 is the patched
+file with `XMSU SD NB VDD VDD pchain` changed to `XMSU SD VSS VDD VDD pchain`.
