@@ -38,7 +38,7 @@ Findings
      - ``pfet_g5v0d10v5`` at L = 40 um stops with "could not find a valid modelname", and the 50/20 stacks that meet the mirror lines put about 53 pF on G (pole near 7 kHz, about 175 us to settle).
      - high
      - Lmax is a kit fact. A long mirror is either a series stack of segments of 20 um or less, drawn alike in schematic and layout, or a source-degenerated device. ``size`` picks the cheaper form that holds the G pole above 17 kHz at ss_cold. The SKY130 characterize unit keeps L at 5 um or less so that areas up to 16 stay in the model.
-     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. ``size`` draws the mirror as series stacks of 20 um segments and prints the G pole, and the mirror cell's lvs holds the stacked row. The ``loop`` bench reads the G pole's effect at every corner (73.6 degrees at ss_cold on the schematic). Not built yet: the ``startup`` bench at ss_cold, and the degenerated mirror form (pending row ``mirlaw:miss:size_mirror_degeneration``).
+     - In part. The characterize tests ``deck-mos-scaling`` (a 5/5 um unit grows to 20/20 um at area 16) and ``deck-lmax`` (an area that needs L over 20.2 um is refused) in ``make test``. ``size`` draws the mirror as series stacks of 20 um segments and prints the G pole, and the mirror cell's lvs holds the stacked row. The ``loop`` bench reads the G pole's effect at every corner (73.6 degrees at ss_cold on the schematic). Not built yet: the ``startup`` bench at ss_cold, and the degenerated mirror form (pending row ``mirlaw:miss:size-mirror-degeneration``).
    * - 4
      - Parallel npn13G2 cannot share one schematic instance
      - Q1 and Q2 need 16 and 128 devices on SG13G2 but 1 and 8 on SKY130 under one instance name, and ``m=16`` shares one mismatch draw (sigma(VBE) 2.41 mV against 0.63 mV for 16 separate devices).
@@ -80,7 +80,7 @@ Findings
      - RA = 1.3 MOhm is a ratio of 12 to R0 = 108 kOhm, while the zero-TC formula gives about 10.6 from the kit pnp (secant -1.91 mV/K at 0.5 uA), and the block built as tabled would show about 180 to 350 ppm/C.
      - low
      - RA is 1.15 MOhm from the kit slope, and ``size`` recomputes it.
-     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130), and the tc_box row is met on the schematic at every corner. ``mirlaw check`` (part ``zero_tc_ratio``) sweeps RA and RB together and finds the least box TC at RA/R0 = 10.433, 2.9 % below the hand ratio of 10.749, because ``size`` set R0 3 % above its hand value for the least TC. Tests: ``check-sweep-parabola``, ``check-sweep-unequal`` and ``check-sweep-end``.
+     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130 as this review first gave it at commit 953392c, from a ``size`` run of that commit whose design record was not kept; 10.749 in the design record ``designs/sky130A.tcl`` (``hand zero_tc``), as ``mirlaw size -kit sky130A -spec spec/banba.tcl`` has written it since commit f572af5), and the tc_box row is met on the schematic at every corner. ``mirlaw check`` (part ``zero_tc_ratio``) sweeps RA and RB together and finds the least box TC at RA/R0 = 10.433, 2.9 % below the hand ratio of 10.749, because ``size`` set R0 3 % above its hand value for the least TC. Tests: ``check-sweep-parabola``, ``check-sweep-unequal`` and ``check-sweep-end``.
    * - 11
      - Spread row said to miss a shifted mean
      - The claim was that MP3 at half width moves every sample by about -50 % and that a 3sigma row, judging only the width, would pass it.
@@ -104,7 +104,7 @@ Findings
      - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
      - high
      - While the core current is below the sink, the start-up also charges X toward a replica of MN5's gate voltage. C_X is sized so that X reaches its operating point within about 30 us.
-     - Open. The ``startup`` bench runs at every corner, and the schematic still charges X through MSX toward its own gate less a threshold (``mirlaw:miss:startup_x_replica``). From every node at 0 V no corner settles within 100 us (see case 1 of the second review).
+     - Open. The ``startup`` bench runs at every corner, and the schematic still charges X through MSX toward its own gate less a threshold (``mirlaw:miss:startup-x-replica``). From every node at 0 V no corner settles within 100 us (see case 1 of the second review).
    * - 15
      - The G-pole rule contradicts the current table
      - With 0.6 uA for amplifier and start-up and 0.5 uA of it in the pair, MPD gets at most 0.1 uA, and at gm/ID of 8.3 with 19 pF on G the pole sits at 7.4 kHz, below 17 kHz.
@@ -308,7 +308,7 @@ Three more cases were raised against the design by reading it. Each bears on a f
      - MN5's degeneration eats its headroom at ss_cold
      - At ss, -40 C and 2.0 V, G sits at 0.62 V and MPD has a gm of 2.0 uS at 0.25 uA. Degenerating MN5 to 0.2 to 0.3 of that takes 1.5 to 2.4 MOhm, which drops 0.39 to 0.6 V and leaves MN5 0.02 to 0.23 V instead of 0.5 V. Mirror degeneration lowers G by a further 0.1 V.
      - The headroom table of ``size`` carries both degeneration drops. ``size`` requires mirror VSG plus both drops plus 0.15 V to stay at or below 2.0 V at ss_cold, and widens the mirror or chooses stacks where it does not.
-     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size_mirror_degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 285 to 2093 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
+     - Closed on the resized schematic. ``size`` sums the mirror's VSG, MN5's VDSAT and RS5's drop of the chosen devices at 15 points and fails the rule at any point 1 mV past its bound. ``headroom-mirror-stack-drops`` puts 100 mV on RS5 and 200 mV of VDSAT on MN5 and moves G, the RS5 drop and the VDSAT in turn to 1 mV past the bound (the rule fails) and 1 mV inside it (the rule holds), with G 1 mV past once more at a 3.3 V supply, so a sum that left out either drop or counted one twice would be 100 mV or more off. ``headroom-mirror-stack-points`` gives two points, one 1 mV past, in either order and expects only that point to fail, and ``headroom-mirror-stack`` moves G alone. The mirror form with its own degeneration is not built, so only MN5's drop enters (``mirlaw:miss:size-mirror-degeneration``). These tests replace ``headroom-limit`` and ``headroom-both-drops``, the second of which checked only that addition commutes. On the block, MN5's VDS is 285 to 2093 mV over the nine corners (``dc`` bench), and ``mn5-headroom-ss-cold`` (VDS - VDSAT at least 50 mV at ss, -40 C, 2.0 V) passes.
    * - 3
      - CI never runs the perturbation checks
      - ``check --from`` simulates nothing again. A wrong MP2 sensitivity (1.0 instead of 1.55) or an omitted amplifier-load term moves the prediction from 0.68 % to about 0.64 % or 0.63 %, which still passes the 30 % band.

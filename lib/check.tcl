@@ -216,7 +216,8 @@ proc mirlaw::sigma_proof {predicted samples vref} {
     set pass [within_ratio $predicted $sigma 0.30]
     puts [format "  sigma(VREF): predicted %.3f %%, Monte Carlo %.3f %% of %d samples (95 %% interval %.3f to %.3f %%), ratio %.3f" \
         $predicted $sigma $count $low $high $ratio]
-    return [dict create pass $pass figure [format "predicted %.3f %% against %.3f %% (ratio %.3f)" $predicted $sigma $ratio]]
+    return [dict create pass $pass figure [format "predicted %.3f %% against %.3f %% (ratio %.3f)" $predicted $sigma $ratio] \
+        sigma $sigma low $low high $high]
 }
 
 # True where a lies within the fraction of b, either side
@@ -242,7 +243,11 @@ proc mirlaw::check_verdict {kit_name parts pending} {
     set open {}
     dict for {part result} $parts {
         set key mirlaw:proof:$kit_name/$part
-        if {[dict get $result pass]} {
+        if {[dict get $result pass] && $key in $listed} {
+            # A part that passes must leave the pending file
+            puts "STALE $key: passes, but the pending file still lists it"
+            lappend failed $key
+        } elseif {[dict get $result pass]} {
             puts "PASS  $key"
         } elseif {$key in $listed} {
             puts "OPEN  $key: [dict get $result figure]"

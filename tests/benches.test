@@ -233,6 +233,32 @@ test bench-noise-zero {noise refuses a figure that is not positive} -body {
     list [dict exists $figures vn_uvrms] [dict get $figures status]
 } -result {0 1}
 
+# A stand-in that drives VREF through 1 MOhm: the output noise over the
+# bench's band is that resistor's, sqrt(4 k T R (10 - 0.1) Hz) = 0.4050 uVrms
+# at 27 C. The band's first and last frequencies are read from the density.
+test bench-noise-hand {noise of 1 MOhm on VREF against sqrt(4kTR x 9.9 Hz), over 0.1 to 10 Hz} -body {
+    global scratch
+    set density [file join $scratch noise_hand_density.txt]
+    set text [string map [list "setplot noise2" "setplot noise1\nwrdata $density onoise_spectrum\nsetplot noise2"] [bench_text noise]]
+    set standin [string map [list "bref VREF VSS v = 0.6\n" "bref VREFI VSS v = 0.6\nrnoise VREFI VREF 1e6\n"] [stand_in 0.6 1.0]]
+    set deck "* noise bench against a stand-in with 1 MOhm on VREF\n.param vdd=3.3\n.temp 27\n$standin$text"
+    set path [file join $scratch noise_hand.sp]
+    write_deck $path $deck
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    set figure [dict get [figures $output $status] vn_uvrms]
+    set handle [open $density]
+    set frequencies {}
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 2} {
+            lappend frequencies [lindex $line 0]
+        }
+    }
+    close $handle
+    set hand [expr {sqrt(4 * 1.380649e-23 * 300.15 * 1e6 * 9.9) * 1e6}]
+    list [expr {abs($figure / $hand - 1) < 0.01}] [format %.3g [lindex $frequencies 0]] [format %.3g [lindex $frequencies end]] \
+        [string first rnoise $deck]
+} -match glob -result {1 0.1 10 [0-9]*}
+
 # The block at tt: the printed density, integrated by the trapezoid rule
 # over 0.1 to 10 Hz, against the bench's own integral.
 test bench-noise-block {noise at tt against a trapezoid integral of its density} -body {
@@ -444,26 +470,6 @@ test bench-startup-half-step {the settling time at tt holds within 5 % at half t
     }
 } -result {1 1}
 
-# The schematic at every corner of the lock, both cases: the start-up row
-# on the peak is a stretch row until the block is laid out, so this test
-# holds the schematic to it.
-test startup-peak-schematic {VREF stays at or below 1.0 V during start-up at every corner} -body {
-    set status [catch {exec signoff sim [file join $::root signoff banba_sky130.toml] startup --schematic --samples 0 2>@1} output]
-    set high {}
-    set seen 0
-    foreach line [split $output \n] {
-        if {[regexp {^startup (\S+): .*vref_peak_v=([^,]+)} $line -> corner values]} {
-            incr seen
-            set peak [tcl::mathfunc::max {*}[string map {.. " "} [string trim $values]]]
-            if {$peak > 1.0} {
-                lappend high $corner
-            }
-        } elseif {[regexp {^startup (\S+): } $line -> corner]} {
-            lappend high "$corner (no figure)"
-        }
-    }
-    expr {$seen == 0 ? "no run" : $high}
-} -result {}
 
 # THE START-UP'S IDLE CURRENT
 # A copy of the block netlist with its text changed by a map inside the
@@ -504,52 +510,167 @@ test startup-idle-second-simulation {the idle current against a 0 V source in th
     list [expr {$idle > 1.0}] [expr {abs($idle / $supply - 1) < 0.01}]
 } -result {1 1}
 
-# The corners at which the dc bench's idle figure, as signoff sim prints
-# it, is over the limit or missing; "no run" where no dc line was printed.
-proc idle_over {output limit} {
+# A figure of signoff sim's output against a bound at every corner of the
+# lock, the bound being {max LIMIT} or {min LIMIT}: the corners whose line
+# is missing, has no readable figure, or holds a value past the bound (the
+# worse end of a printed spread). A run that exited with a status other
+# than 0 is named as such.
+proc corners_over {output status bench key corners bound} {
+    lassign $bound sense limit
+    if {$sense ni {max min} || ![string is double -strict $limit]} {
+        error "corners_over: bound '$bound' is not {max LIMIT} or {min LIMIT}"
+    }
     set over {}
-    set seen 0
-    foreach line [split $output \n] {
-        if {![regexp {^dc (\S+)(?: mismatch)?: } $line -> corner]} {
+    if {$status != 0} {
+        lappend over "status $status"
+    }
+    set number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?}
+    foreach corner $corners {
+        set lines [lsearch -all -inline -glob [split $output \n] "$bench $corner: *"]
+        if {[llength $lines] == 0} {
+            lappend over "$corner (no line)"
             continue
         }
-        incr seen
-        set number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?}
-        if {![regexp "startup_idle_na=($number)(?:\\.\\.($number))?(?:\[,(\]|\$)" $line -> low high]} {
+        if {![regexp "(?:^|\[ ,\])$key=($number)(?:\\.\\.($number))?(?:\[,(\]|\$)" [lindex $lines 0] -> low high]} {
             lappend over "$corner (no figure)"
             continue
         }
-        set value [expr {$high eq "" ? $low : max($low, $high)}]
-        if {![string is double -strict $value]} {
-            lappend over "$corner (no figure)"
-        } elseif {$value > $limit} {
+        set values [expr {$high eq "" ? [list $low] : [list $low $high]}]
+        if {$sense eq "max" ? [tcl::mathfunc::max {*}$values] > $limit : [tcl::mathfunc::min {*}$values] < $limit} {
             lappend over $corner
         }
     }
-    expr {$seen == 0 ? "no run" : $over}
+    return $over
 }
 
-test idle-over-limit {a figure just past the limit is over, one just under is not} -body {
-    idle_over "dc tt: vref=0.6, startup_idle_na=50.01\ndc ss_hot: vref=0.6, startup_idle_na=49.99" 50
+test corners-over-limit {a figure just past the limit is over, one just under is not} -body {
+    corners_over "dc tt: vref=0.6, startup_idle_na=50.01\ndc ss_hot: vref=0.6, startup_idle_na=49.99" 0 dc startup_idle_na {tt ss_hot} {max 50}
 } -result tt
 
-test idle-over-order {the higher of two corners is found in either order} -body {
-    list [idle_over "dc tt: startup_idle_na=40\ndc ff_hot: startup_idle_na=60" 50] \
-        [idle_over "dc ff_hot: startup_idle_na=60\ndc tt: startup_idle_na=40" 50]
+test corners-over-order {the higher of two corners is found in either order} -body {
+    list [corners_over "dc tt: startup_idle_na=40\ndc ff_hot: startup_idle_na=60" 0 dc startup_idle_na {tt ff_hot} {max 50}] \
+        [corners_over "dc ff_hot: startup_idle_na=60\ndc tt: startup_idle_na=40" 0 dc startup_idle_na {tt ff_hot} {max 50}]
 } -result {ff_hot ff_hot}
 
-test idle-over-spread {of a printed spread, the higher end counts} -body {
-    idle_over "dc tt mismatch: startup_idle_na=34.8..50.2(sigma 0.1)" 50
-} -result tt
+test corners-over-spread {of a printed spread, the higher end counts, in either order of the cases} -body {
+    list [corners_over "startup tt: t_settle_us=50..60, vref_peak_v=0.9..1.02" 0 startup vref_peak_v tt {max 1.0}] \
+        [corners_over "startup tt: vref_peak_v=1.02..0.9" 0 startup vref_peak_v tt {max 1.0}] \
+        [corners_over "startup tt: vref_peak_v=0.8..0.99" 0 startup vref_peak_v tt {max 1.0}]
+} -result {tt tt {}}
 
-test idle-over-garbled {a dc line without a readable idle figure is over; no dc line is no run} -body {
-    list [idle_over "dc tt: vref=0.6, idd_ua=4.8" 50] [idle_over "dc tt: startup_idle_na=abc" 50] \
-        [idle_over "sim: nothing" 50]
-} -result {{{tt (no figure)}} {{tt (no figure)}} {no run}}
+test corners-over-missing {a corner without its line, or without a readable figure, is over} -body {
+    list [corners_over "dc tt: startup_idle_na=40" 0 dc startup_idle_na {tt ss_cold} {max 50}] \
+        [corners_over "dc tt: vref=0.6, idd_ua=4.8" 0 dc startup_idle_na tt {max 50}] \
+        [corners_over "dc tt: startup_idle_na=abc" 0 dc startup_idle_na tt {max 50}] \
+        [corners_over "dc tt: my_startup_idle_na=10" 0 dc startup_idle_na tt {max 50}]
+} -result {{{ss_cold (no line)}} {{tt (no figure)}} {{tt (no figure)}} {{tt (no figure)}}}
+
+test corners-over-min {against a lower bound, a figure just under is over, in either order, and the lower end of a spread counts} -body {
+    list [corners_over "psrr tt: psrr_1k_db=39.99\npsrr ss_hot: psrr_1k_db=40.01" 0 psrr psrr_1k_db {tt ss_hot} {min 40}] \
+        [corners_over "psrr ss_hot: psrr_1k_db=40.01\npsrr tt: psrr_1k_db=39.99" 0 psrr psrr_1k_db {ss_hot tt} {min 40}] \
+        [corners_over "psrr tt: psrr_1k_db=45..39.9" 0 psrr psrr_1k_db tt {min 40}]
+} -result {tt tt tt}
+
+test corners-over-bound {a bound that is not max or min with a number is refused} -body {
+    list [catch {corners_over "" 0 dc x tt {below 40}}] [catch {corners_over "" 0 dc x tt {max forty}}]
+} -result {1 1}
+
+test corners-over-status {a run that exited with status 1 is over even where its lines hold} -body {
+    corners_over "dc tt: startup_idle_na=40" 1 dc startup_idle_na tt {max 50}
+} -result {{status 1}}
+
+# The nine corners of the lock
+proc lock_corner_names {} {
+    lmap corner [mirlaw::lock_corners [file join $::root signoff banba_sky130.limits.toml]] {dict get $corner name}
+}
 
 # The schematic at every corner of the lock: the idle row is a stretch row
 # until the block is laid out, so this test holds the schematic to it.
 test startup-idle-schematic {the start-up draws at most 50 nA after release at every corner} -body {
-    catch {exec signoff sim [file join $::root signoff banba_sky130.toml] dc --schematic --samples 0 2>@1} output
-    idle_over $output 50
+    set status [catch {exec signoff sim [file join $::root signoff banba_sky130.toml] dc --schematic --samples 0 2>@1} output]
+    corners_over $output $status dc startup_idle_na [lock_corner_names] {max 50}
 } -result {}
+
+# The schematic at every corner of the lock: psrr_1k is a stretch row of
+# the specification, so this test holds the schematic to it.
+test psrr-schematic {the supply rejection at 1 kHz is 40 dB or more at every corner} -body {
+    set status [catch {exec signoff sim [file join $::root signoff banba_sky130.toml] psrr --schematic --samples 0 2>@1} output]
+    corners_over $output $status psrr psrr_1k_db [lock_corner_names] {min 40}
+} -result {}
+
+# The schematic at every corner of the lock, both cases: the start-up row
+# on the peak is a stretch row until the block is laid out, so this test
+# holds the schematic to it.
+test startup-peak-schematic {VREF stays at or below 1.0 V during start-up at every corner} -body {
+    set status [catch {exec signoff sim [file join $::root signoff banba_sky130.toml] startup --schematic --samples 0 2>@1} output]
+    corners_over $output $status startup vref_peak_v [lock_corner_names] {max 1.0}
+} -result {}
+
+# X's charge during start-up: the design charges X towards a replica of
+# MN5's gate voltage, so some start-up switch (a device named XMS...) path
+# leads from X to the drain of a diode-connected NFET of MN5's length.
+proc x_replica_path {block} {
+    set devices {}
+    set mn5_length ""
+    foreach line [split $block \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 6 || ![string match X* [lindex $fields 0]]} {
+            continue
+        }
+        lassign $fields name drain gate source bulk model
+        set length ""
+        regexp {l=([0-9.]+)} $line -> length
+        if {$name eq "XMN5"} {
+            set mn5_length $length
+        }
+        lappend devices [list $name $drain $gate $source $model $length]
+    }
+    if {$mn5_length eq ""} {
+        error "x_replica_path: no XMN5 in the block"
+    }
+    set replicas {}
+    foreach device $devices {
+        lassign $device name drain gate source model length
+        if {$name ne "XMN5" && [string match *nfet* $model] && $drain eq $gate && $length == $mn5_length} {
+            lappend replicas $drain
+        }
+    }
+    # nets reached from X through the start-up's switches
+    set reached {X}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            lassign $device name drain gate source
+            if {![string match XMS* $name]} {
+                continue
+            }
+            foreach {from to} [list $drain $source $source $drain] {
+                if {$from in $reached && $to ni $reached && $to ni {VDD VSS}} {
+                    lappend reached $to
+                    set grown 1
+                }
+            }
+        }
+    }
+    foreach net $replicas {
+        if {$net in $reached} {
+            return $net
+        }
+    }
+    return "none"
+}
+
+test x-replica-path-cases {the path search finds a replica behind two switches, and none behind MSX to VDD} -body {
+    set replica "XMN5 G X S5 VSS nfet w=12 l=4\nXMST X SDL XT VSS nfet w=4 l=1\nXMST2 XT SDL XR VSS nfet w=4 l=1\nXMSR XR XR XS VSS nfet w=6.5 l=4"
+    set charger "XMN5 G X S5 VSS nfet w=12 l=4\nXMSX VDD SD X VSS nfet w=2 l=1\nXMNB NB NB VSS VSS nfet w=4 l=4"
+    list [x_replica_path $replica] [x_replica_path $charger] [catch {x_replica_path "XMSX VDD SD X VSS nfet w=2 l=1"}]
+} -result {XR none 1}
+
+test startup-x-replica {the start-up charges X towards a replica of MN5's gate voltage} -body {
+    set handle [open [file join $::root build sky130 banba.spice]]
+    set text [read $handle]
+    close $handle
+    set start [string first ".subckt banba " $text]
+    x_replica_path [string range $text $start [string first ".ends" $text $start]]
+} -match glob -result {[A-Z]*}

@@ -39,6 +39,12 @@ test fit-exponent-limit {an exponent just past 0.2 from -0.5 fails the law-of-ar
     list [mirlaw::follows_area_law $inside] [mirlaw::follows_area_law $outside]
 } -result {1 0}
 
+test fit-exponent-limit-steep {an exponent just past 0.2 on the steep side, -0.7, fails as well} -body {
+    set inside [mirlaw::fit_area [lmap area {25 100 400} {list $area [expr {$area ** -0.69}]}]]
+    set outside [mirlaw::fit_area [lmap area {25 100 400} {list $area [expr {$area ** -0.71}]}]]
+    list [mirlaw::follows_area_law $inside] [mirlaw::follows_area_law $outside]
+} -result {1 0}
+
 test fit-one-point {a fit of one point fails} -body {
     list [catch {mirlaw::fit_area {{25 3.0}}} message] $message
 } -result {1 {a fit needs at least two points, got 1}}

@@ -210,3 +210,55 @@ test check-missing-term {the perturbation check fails a tool without MN4's load 
         [regexp -line {^    mn3_1 .* ok$} $output] \
         [regexp {FAIL  mirlaw:proof:sky130A/sensitivities: outside 5 %: mn4_1 \(no term\)} $output]
 } -result {1 1 1 1}
+
+# THE VERDICT
+# A pending file of the given rows in the scratch folder
+proc pending_file {name rows} {
+    global scratch
+    file mkdir $scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle "$row   a reason"
+    }
+    close $handle
+    return $path
+}
+
+set verdict_parts {sigma_vref {pass 0 figure "1.2 % against 0.8 %"} zero_tc_ratio {pass 1 figure "10.7"}}
+
+test check-verdict-open {a failing part that the pending file lists is open, and the verdict returns} -body {
+    set path [pending_file listed [list mirlaw:proof:sky130A/sigma_vref]]
+    set code [catch {mirlaw::check_verdict sky130A $verdict_parts $path} result]
+    list $code [dict exists $result sigma_vref]
+} -output {*OPEN  mirlaw:proof:sky130A/sigma_vref*mirlaw check: OPEN*} -match glob -result {0 1}
+
+test check-verdict-fail {a failing part that the pending file does not list fails the proof} -body {
+    set path [pending_file unlisted [list mirlaw:proof:sky130A/other]]
+    list [catch {mirlaw::check_verdict sky130A $verdict_parts $path} message] $message
+} -output {*FAIL  mirlaw:proof:sky130A/sigma_vref*} -match glob -result {1 {the proof fails: mirlaw:proof:sky130A/sigma_vref}}
+
+test check-verdict-stale {a passing part that the pending file still lists names the row and fails} -body {
+    set path [pending_file stale [list mirlaw:proof:sky130A/sigma_vref mirlaw:proof:sky130A/zero_tc_ratio]]
+    list [catch {mirlaw::check_verdict sky130A $verdict_parts $path} message] $message
+} -output {*STALE mirlaw:proof:sky130A/zero_tc_ratio*} -match glob -result {1 {the proof fails: mirlaw:proof:sky130A/zero_tc_ratio}}
+
+test check-verdict-pass {every part passing and none listed is a pass} -body {
+    mirlaw::check_verdict sky130A {a {pass 1 figure x} b {pass 1 figure y}} [pending_file none {}]
+    return
+} -output {*PASS  mirlaw:proof:sky130A/a*PASS  mirlaw:proof:sky130A/b*mirlaw check: PASS*} -match glob
+
+# The 95 % interval of a Monte Carlo sigma of 0.661 % over 40 samples, from
+# the chi-square quantiles of 39 degrees of freedom (23.654 and 58.120):
+# 0.661 sqrt(39 / 58.120) = 0.5415 % and 0.661 sqrt(39 / 23.654) = 0.8488 %.
+# Swapped quantiles or a lost square root move either end by 0.1 % or more.
+test check-sigma-interval {the sigma's 95 % interval against its hand value} -body {
+    set step [expr {0.00661 * 0.6 * sqrt(39.0 / 40.0)}]
+    set samples {}
+    for {set i 0} {$i < 40} {incr i} {
+        lappend samples [expr {0.6 + ($i % 2 ? $step : -$step)}]
+    }
+    set proof [mirlaw::sigma_proof 0.661 $samples 0.6]
+    list [format %.3f [dict get $proof sigma]] [expr {abs([dict get $proof low] - 0.5415) < 0.001}] \
+        [expr {abs([dict get $proof high] - 0.8488) < 0.001}]
+} -output {*95 % interval 0.541 to 0.849 %*} -match glob -result {0.661 1 1}

@@ -954,3 +954,13 @@ test size-fails-unwritten {a budget that cannot be met fails and writes nothing}
     set status [catch {exec tclsh [file join $::root bin mirlaw] size -kit sky130A -spec $path -out $out 2>@1} output]
     list $status [file exists $out]
 } -result {1 0}
+
+# The mirror forms that size priced, as the design record keeps them: the
+# series stacks and the source-degenerated form of the design (a mirror of
+# one segment with res_xhigh_po in its sources), which is not built yet.
+test size-mirror-degeneration {size prices the source-degenerated mirror form beside the stacks} -body {
+    set kinds [lmap form [dict get $committed_design forms] {
+        expr {[string is integer -strict [lindex $form 0]] ? "stack" : [lindex $form 0]}
+    }]
+    expr {"degenerated" in $kinds ? "priced" : "stacks only: $kinds"}
+} -result priced

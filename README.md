@@ -2,7 +2,7 @@
 
 mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows and the project's start-up peak row, which its start-up circuit still misses, and its loop reaches 8 kHz at all but one corner (signoff/pending). Its two matched cells are laid out and signed off.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows; of the project's own rows it misses the start-up peak and the start-up's idle current, and its loop reaches 8 kHz at all but one corner (each listed on signoff/pending). The stretch row psrr_1k is met at every corner (42.4 dB at worst, sf_hot_2v0_rlow, `signoff sim signoff/banba_sky130.toml psrr --schematic --samples 0` at commit 297ba87), and the test `psrr-schematic` holds it. Its two matched cells are laid out and signed off.
 
 ## Characterize
 
