@@ -216,8 +216,10 @@ proc mirlaw::bench_line {instance voltages} {
 # point, which must lie within 10 % of the design VREF. The maximum step
 # and the tolerance are fixed here, because the settling time depends on
 # both.
-proc mirlaw::bench_startup {voltages supply vref {step 0.1u}} {
-    set band "(v(vref) lt [expr {0.9 * $vref}]) + (v(vref) gt [expr {1.1 * $vref}])"
+proc mirlaw::bench_startup {voltages supply vref {step 0.1u} {instance xdut}} {
+    # The operating point must lie within 10 % of the design VREF and in the
+    # core's real state, as in the other benches
+    set band "(v(vref) lt [expr {0.9 * $vref}]) + (v(vref) gt [expr {1.1 * $vref}]) + [core_state $instance \$temp]"
 
     # The guesses follow the corner's temperature. From the guesses at 0 C
     # a mismatch sample at ss, -40 C and 2.0 V failed every solver step, and
@@ -225,7 +227,7 @@ proc mirlaw::bench_startup {voltages supply vref {step 0.1u}} {
     set text "alterparam tguess = \$temp\nreset\n"
     append text [rails_setup]
     append text [guarded_op $voltages $supply 0 $band]
-    append text "if out > 0\necho mirlaw: the operating point is outside the rails or 10 % from the design VREF\nquit 1\nend\n"
+    append text "if out > 0\necho mirlaw: the operating point is outside the rails, 10 % from the design VREF or off the real state of the core\nquit 1\nend\n"
 
     # The operating point and the supply outlive the op's plot as strings
     append text "let vdc = v(vref)\nset vdc = \"\$&vdc\"\n"

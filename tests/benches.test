@@ -311,6 +311,37 @@ test bench-dc-core-inputs {AT and BT 19 mV apart pass and 21 mV apart fail, eith
     }
 } -result {1 0 1 0}
 
+# The guard on the core's state in the benches that the cases above leave
+# out: 28 mV across R0 at 27 C passes and 26 mV fails (line, noise and
+# startup), and AT and BT 19 mV apart pass and 21 mV apart fail, either one
+# above (tc, line, psrr, noise and startup). Each value is the exit status
+# of the bench against a stand-in; the noise stand-in drives VREF through
+# 1 MOhm, so that its noise is positive.
+proc guard_status {bench levels} {
+    global scratch
+    set vref [expr {$bench eq "psrr" ? "0.6 + 0.01 * v(VDD)" : "0.6"}]
+    set standin [stand_in $vref 1.0 $levels]
+    if {$bench eq "noise"} {
+        set standin [string map [list "bref VREF VSS v = 0.6\n" "bref VREFI VSS v = 0.6\nrnoise VREFI VREF 1e6\n"] $standin]
+    }
+    set path [file join $scratch guard_$bench.sp]
+    write_deck $path "* $bench bench against a stand-in\n.param vdd=3.3\n.temp 27\n$standin[bench_text $bench]"
+    catch {exec ngspice -b $path 2>@1} output options
+    return [expr {[dict get $options -code] == 0 ? 0 : 1}]
+}
+
+test bench-guard-core-drop {line, noise and startup pass with 28 mV across R0 at 27 C and fail with 26 mV} -body {
+    lmap bench {line noise startup} {
+        list $bench [guard_status $bench {e2 0.972}] [guard_status $bench {e2 0.974}]
+    }
+} -result {{line 0 1} {noise 0 1} {startup 0 1}}
+
+test bench-guard-core-inputs {tc, line, psrr, noise and startup pass with AT and BT 19 mV apart and fail at 21 mV, either one above} -body {
+    lmap bench {tc line psrr noise startup} {
+        list $bench {*}[lmap levels {{at 1.019} {at 1.021} {bt 1.019} {bt 1.021}} {guard_status $bench $levels}]
+    }
+} -result {{tc 0 1 0 1} {line 0 1 0 1} {psrr 0 1 0 1} {noise 0 1 0 1} {startup 0 1 0 1}}
+
 # A stand-in for the block's false low-current state: VREF at 0.31 V,
 # inside the band of half to one and a half times the design VREF that the
 # benches once held, the amplifier's inputs equal and 3 mV across R0.
