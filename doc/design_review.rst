@@ -80,7 +80,7 @@ Findings
      - RA = 1.3 MOhm is a ratio of 12 to R0 = 108 kOhm, while the zero-TC formula gives about 10.6 from the kit pnp (secant -1.91 mV/K at 0.5 uA), and the block built as tabled would show about 180 to 350 ppm/C.
      - low
      - RA is 1.15 MOhm from the kit slope, and ``size`` recomputes it.
-     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130 as this review first gave it at commit 953392c, from a ``size`` run of that commit whose design record was not kept; 10.749 in the design record ``designs/sky130A.tcl`` (``hand zero_tc``), as ``mirlaw size -kit sky130A -spec spec/banba.tcl`` has written it since commit f572af5), and the tc_box row is met on the schematic at every corner. ``mirlaw check`` (part ``zero_tc_ratio``) sweeps RA and RB together and finds the least box TC at RA/R0 = 10.433, 2.9 % below the hand ratio of 10.749, because ``size`` set R0 3 % above its hand value for the least TC. Tests: ``check-sweep-parabola``, ``check-sweep-unequal`` and ``check-sweep-end``.
+     - In part. ``size`` takes RA/R0 from a simulated VBE secant (10.64 on SKY130 as this review first gave it at commit 953392c, from a ``size`` run of that commit whose design record was not kept; 10.749 in the design record ``designs/sky130A.tcl`` (``hand zero_tc``), as ``mirlaw size -kit sky130A -spec spec/banba.tcl`` has written it since commit f572af5), and the tc_box row is met on the schematic at every corner. ``mirlaw check`` (part ``zero_tc_ratio``) sweeps RA and RB together. In the CI run of commit 5c44c06 (``bin/mirlaw check -kit sky130A -from build/signoff/banba_sky130``) it found the least box TC, 19.17 ppm/C, at RA/R0 = 10.692, 0.5 % below the hand ratio of 10.749 and within 0.1 % of the block's own 10.696. An earlier run, at a design whose R0 ``size`` had set 3 % above its hand value, gave 10.433, 2.9 % below the hand ratio. Tests: ``check-sweep-parabola``, ``check-sweep-unequal`` and ``check-sweep-end``.
    * - 11
      - Spread row said to miss a shifted mean
      - The claim was that MP3 at half width moves every sample by about -50 % and that a 3sigma row, judging only the width, would pass it.
