@@ -72,6 +72,14 @@ tables/%.tcl: FORCE
 
 FORCE:
 
+# SIZE RECORD
+# The full search of size, every simulation run, written as the record that
+# the test size-regenerates replays. Rerun it when a change of the design
+# or of the benches makes CI simulate much of the search again.
+.PHONY: size-record
+size-record:
+	bin/mirlaw size -kit sky130A -spec spec/banba.tcl -out build/size_record -record tests/cases/size_replay_sky130A.txt
+
 # SHORT CHARACTERIZE RUNS
 # 20 samples of one device per kit, held against the committed tables.
 .PHONY: characterize-short test-fit

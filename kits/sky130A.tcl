@@ -111,7 +111,7 @@ dict create \
         rs5_drop 0.02
         load_segments {1 2 4 6}
         phase_margin 50
-        densities {mos 3.25 bipolar 1.42 resistor 1.5 capacitor 1.0 routing 0.15}
+        densities {mos 3.25 bipolar 1.263 resistor 1.5 capacitor 1.0 routing 0.15}
         density_cells {mos mirror bipolar bjt_array}
         headroom_margin 0.15
         drop_min 0.05

@@ -473,6 +473,28 @@ proc mirlaw::signoff_sim {kit tree bench corners keys} {
     puts $handle "\[\[bench\]\]\nname = \"tc\"\ndeck = \"$relative/benches/tc.spice\"\n"
     puts $handle "\[\[bench\]\]\nname = \"loop\"\ncommand = \"tclsh xschem/benches/loop.tcl [dict get $kit name] banba\"\ncell = \"banba\""
     close $handle
+    # The key: the bench, its corners and the text of every file it reads,
+    # the tree's own path left out
+    set parts [list signoff_sim $bench $corners [string map [list $relative TREE] [replay_file_text $config]] \
+        [replay_file_text [file join $root [dict get $kit block lock]]]]
+    foreach path [concat [list [file join $tree banba.spice]] \
+            [lsort [glob -nocomplain -directory [file join $tree netlist [dict get $kit name]] *.spice]] \
+            [lsort [glob -nocomplain -directory [file join $tree benches] *.spice]]] {
+        lappend parts [string range $path [string length $tree] end] [replay_file_text $path]
+    }
+    if {$bench eq "loop"} {
+        # The loop bench is the project's own command: its script, the code
+        # that builds and reads its decks, and the kit's facts
+        foreach path [list xschem/benches/loop.tcl lib/loop.tcl lib/benches.tcl lib/kits.tcl kits/[dict get $kit name].tcl] {
+            lappend parts $path [replay_file_text [file join $root $path]]
+        }
+    }
+    set record_key [replay_key $parts]
+    if {[replay_get $record_key figures]} {
+        replay_put $record_key $figures
+        return [complete_figures $figures $bench $corners $keys]
+    }
+
     set out [file join $tree sim_$bench]
     file delete -force $out
     set command [list signoff sim $config $bench --schematic --samples 0 --corner [join $corners ,] --out $out]
@@ -501,7 +523,9 @@ proc mirlaw::signoff_sim {kit tree bench corners keys} {
         }
         close $handle
     }
-    return [complete_figures $figures $bench $corners $keys $output]
+    set figures [complete_figures $figures $bench $corners $keys $output]
+    replay_put $record_key $figures
+    return $figures
 }
 
 proc mirlaw::complete_figures {figures bench corners keys {output ""}} {

@@ -1,6 +1,7 @@
 # AREA ESTIMATE
 # Every device of the block at the density measured on a landed cell (the
-# MOS density on the mirror cell, the bipolar density on bjt_array), the
+# MOS density on the mirror cell, the bipolar density on bjt_array: the
+# cell's area over the square of its units' pitch), the
 # resistors at an allowance for their dummies and spacing, C_X over the
 # resistor array where it fits there at the footprint density of a stacked
 # probe array (2.8 fF/um2 through signoff's drc, lvs and pex), and a share
@@ -40,10 +41,12 @@ proc mirlaw::area_estimate {kit design} {
         dict set estimate $name [expr {[dict get $densities mos] * $gate}]
     }
 
-    # Bipolar array with its dummy ring
+    # Bipolar array with its dummy ring, at the pitch of the units and the
+    # density of the landed bjt_array over that square (its guard ring and
+    # pins)
     set side [expr {3 * round(sqrt([dict get $design units])) + 2}]
     set pitch [dict get $block bipolar_pitch]
-    dict set estimate bipolar [expr {($side * $pitch) ** 2}]
+    dict set estimate bipolar [expr {[dict get $densities bipolar] * ($side * $pitch) ** 2}]
 
     # Resistors, then C_X over them where it fits
     set resistors 0.0

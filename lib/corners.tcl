@@ -120,7 +120,20 @@ proc mirlaw::run_decks {kit folder decks} {
     variable deck_status
     array unset deck_output
     array unset deck_status
-    set queue [dict keys $decks]
+    # A deck whose key the replay record holds is not simulated
+    set init_text [replay_file_text $init]
+    set queue {}
+    set keys [dict create]
+    set replayed [dict create]
+    foreach name [dict keys $decks] {
+        set key [replay_key [list run_decks $init_text [dict get $decks $name]]]
+        dict set keys $name $key
+        if {[replay_get $key lines]} {
+            dict set replayed $name $lines
+        } else {
+            lappend queue $name
+        }
+    }
     set running 0
     set results [dict create]
     set here [pwd]
@@ -145,10 +158,14 @@ proc mirlaw::run_decks {kit folder decks} {
         incr running -1
     }
     foreach name [dict keys $decks] {
-        if {$deck_status($name) ne "ok"} {
+        if {[dict exists $replayed $name]} {
+            dict set results $name [dict get $replayed $name]
+        } elseif {$deck_status($name) ne "ok"} {
             error "ngspice failed on $name ([file join $folder $name]): $deck_status($name)"
+        } else {
+            dict set results $name [replay_lines $deck_output($name)]
         }
-        dict set results $name $deck_output($name)
+        replay_put [dict get $keys $name] [dict get $results $name]
     }
     return $results
 }

@@ -5,7 +5,7 @@ namespace eval mirlaw {
     variable commands {characterize size check}
 }
 
-foreach part {kits stats fit selftest characterize split design devices core corners headroom size amplifier area report write benches loop check} {
+foreach part {replay kits stats fit selftest characterize split design devices core corners headroom size amplifier area report write benches loop check} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 

@@ -83,8 +83,8 @@ proc mirlaw::report {kit spec hand design check area} {
         puts [format "    %-15s %7.1f  %s%s" $rule [expr {$margin * 1e3}] $point $device]
     }
     set densities [dict get $kit block densities]
-    puts [format "  area estimate (um2; MOS at %.2f x gate area as on the landed mirror cell, bipolar at the bjt_array pitch, resistors at %.1f x body area with no landed cell yet, %.0f %% routing):" \
-        [dict get $densities mos] [dict get $densities resistor] [expr {100 * [dict get $densities routing]}]]
+    puts [format "  area estimate (um2; MOS at %.2f x gate area as on the landed mirror cell, bipolar at %.3f x the square of the units' pitch as on the landed bjt_array, resistors at %.1f x body area with no landed cell yet, %.0f %% routing):" \
+        [dict get $densities mos] [dict get $densities bipolar] [dict get $densities resistor] [expr {100 * [dict get $densities routing]}]]
     dict for {name value} [dict get $area parts] {
         puts [format "    %-30s %8.0f" $name $value]
     }

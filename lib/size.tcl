@@ -1,8 +1,21 @@
 # SIZE
 
 proc mirlaw::size {args} {
+    set options [options $args {kit "" spec "" out "" write 1 replay "" record ""}]
+    replay_start [dict get $options replay] [dict get $options record]
+    try {
+        set design [size_run $options]
+    } finally {
+        lassign [replay_stop] hits runs
+        if {[dict get $options replay] ne "" || [dict get $options record] ne ""} {
+            puts "mirlaw size: $hits simulations replayed, $runs run"
+        }
+    }
+    return $design
+}
+
+proc mirlaw::size_run {options} {
     variable root
-    set options [options $args {kit "" spec "" out "" write 1}]
     set kit [kit [dict get $options kit]]
     set kit_name [dict get $kit name]
     if {![dict exists $kit block]} {

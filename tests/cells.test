@@ -135,3 +135,35 @@ print(box.width() * box.height())}
     set density [dict get [mirlaw::kit sky130A] block densities mos]
     expr {abs($area / $gates / $density - 1.0) < 0.01}
 } -result 1
+
+# The densities of the area estimate against the landed cells that the kit
+# names for them (density_cells): the bipolar term of the committed design
+# against the built bjt_array's bounding box.
+test cells-bipolar-density {the area estimate's bipolar term is within 1 % of the built bjt_array} -body {
+    lappend auto_path [file join $::root lib]
+    package require mirlaw
+    set kit [mirlaw::kit sky130A]
+    set cell [dict get $kit block density_cells bipolar]
+    set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    set script {import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.cell(sys.argv[2]).dbbox()
+print(box.width() * box.height())}
+    set area [exec $python -c $script [file join $::root build sky130 $cell.gds] $cell]
+    set design [mirlaw::read_design [file join $::root designs sky130A.tcl]]
+    set estimate [dict get [mirlaw::area_estimate $kit $design] parts bipolar]
+    expr {abs($estimate / $area - 1.0) < 0.01 ? "within" : "[format %.0f $estimate] um2 against [format %.0f $area] um2"}
+} -result within
+
+test cells-density-cells {every landed density names a cell that the build draws} -body {
+    lappend auto_path [file join $::root lib]
+    package require mirlaw
+    set missing {}
+    dict for {kind cell} [dict get [mirlaw::kit sky130A] block density_cells] {
+        if {![file exists [file join $::root build sky130 $cell.gds]]} {
+            lappend missing $kind.$cell
+        }
+    }
+    set missing
+} -result {}

@@ -209,6 +209,20 @@ test loop-core-false {the loop bench fails a core in the false state} -body {
     signoff_loop core_false "vb B VSS 0.70\nve2 E2 VSS 0.697\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"
 } -match glob -result {1 {loop: ngspice: mirlaw: the operating point stays outside the rails or off the real state*}}
 
+# Just inside and just past each bound of the guard: 28 and 26 mV across
+# R0 at 27 C (the bound is 26.9 mV there), and AT and BT 19 and 21 mV apart
+# with either one above.
+test loop-core-drop-bound {the loop bench passes 28 mV across R0 at 27 C and fails 26 mV} -body {
+    list [lindex [signoff_loop drop_inside "vb B VSS 0.70\nve2 E2 VSS 0.672\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"] 0] \
+        [lindex [signoff_loop drop_past "vb B VSS 0.70\nve2 E2 VSS 0.674\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"] 0]
+} -result {0 1}
+
+test loop-core-inputs-bound {the loop bench passes AT and BT 19 mV apart and fails 21 mV, either one above} -body {
+    lmap {at bt} {0.669 0.65 0.671 0.65 0.65 0.669 0.65 0.671} {
+        lindex [signoff_loop inputs_${at}_$bt "vb B VSS 0.70\nve2 E2 VSS 0.646\nvat AT VSS $at\nvbt BT VSS $bt\n"] 0
+    }
+} -result {0 1 0 1}
+
 test loop-core-no-e2 {the loop bench fails a netlist without net E2} -body {
     signoff_loop core_no_e2 "vb B VSS 0.70\nvat AT VSS 0.65\nvbt BT VSS 0.65\n"
 } -result {1 {loop: banba has no net e2, which the guard of the operating point reads}}

@@ -658,12 +658,15 @@ test hand-rss {the predicted sigma is the root sum of squares} -body {
 
 # WRITING
 # size runs in full and writes into a folder of its own; the committed
-# files must equal what it writes.
+# files must equal what it writes. Its simulations are replayed from the
+# committed record of a full run (make size-record), and a simulation whose
+# deck or files changed since runs again.
 
 test size-regenerates {the committed sizes, schematic and cell netlists equal what size writes} -body {
     set out [file join $scratch out]
     file delete -force $out
-    set ::sized [mirlaw::size -kit sky130A -spec [file join $::root spec banba.tcl] -out $out]
+    set ::sized [mirlaw::size -kit sky130A -spec [file join $::root spec banba.tcl] -out $out \
+        -replay [file join $::root tests cases size_replay_sky130A.txt]]
     set differ {}
     foreach file {layout/sky130A_sizes.tcl xschem/banba.sch designs/sky130A.tcl netlist/sky130A/bjt_array.spice netlist/sky130A/mirror.spice
             netlist/sky130A/pstack.spice netlist/sky130A/nstack.spice netlist/sky130A/cap_array.spice} {

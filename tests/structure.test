@@ -129,6 +129,33 @@ test structure-centroid-bound-outside {A's centroid 0.106 gate pitches off fails
         [regexp {A centroid \S+ um from the centre in x, more than a tenth of a pitch} $output]
 } -result {1 1 1}
 
+# The bound in y is a tenth of the row pitch. Two rows A B VREF VREF B A,
+# with A's gates in the upper row shortened from the top so that A's
+# centroid sits 0.09 and 0.11 row pitches below the centre, and untrimmed.
+proc y_offset {output drain} {
+    regexp {row pitch (\S+) um} $output -> pitch
+    if {![regexp "\n\\S+: $drain \\d+ gates, centroid \\S+ um in x and (\\S+) um in y" $output -> dy]} {
+        return none
+    }
+    format %.3f [expr {$dy / $pitch}]
+}
+
+test structure-rows-centred {two centred rows pass with every centroid at the centre in y} -body {
+    lassign [structure row mirror rows_centred.gds] code output
+    list $code [y_offset $output A] [y_offset $output B] [y_offset $output VREF]
+} -result {0 0.000 0.000 0.000}
+
+test structure-rows-bound-inside {A's centroid 0.09 row pitches low passes} -body {
+    lassign [structure row mirror rows_low_inside.gds] code output
+    list $code [y_offset $output A] [y_offset $output B]
+} -result {0 -0.090 0.000}
+
+test structure-rows-bound-outside {A's centroid 0.11 row pitches low fails in y} -body {
+    lassign [structure row mirror rows_low_outside.gds] code output
+    list $code [y_offset $output A] [regexp {A centroid \S+ um from the centre in y, more than a tenth of a pitch} $output] \
+        [regexp {centre in x} $output]
+} -result {1 -0.110 1 0}
+
 test structure-centroid-no-fingers {a row whose VREF bus reaches no finger fails} -body {
     lassign [structure row mirror row_no_fingers.gds] code output
     list $code [regexp {VREF has no fingers} $output]

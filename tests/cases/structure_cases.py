@@ -159,6 +159,71 @@ def draw_row(figures, order, buses=("A", "B", "VREF"), wider=None):
     return layout
 
 
+def stacked_rows(figures, order, trim):
+    """Two rows of the given drain order, one above the other at a row pitch
+    that clears the lower row's buses, with the top of A's diffusion in the
+    upper row cut away by the fraction trim of the finger width, so that only
+    A's gates there grow shorter. Returns the layout and the row pitch."""
+    length, width, pitch = figures
+    row_pitch = round(width + 7.0, 3)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("mirror")
+    for number in (0, 1):
+        row = draw_row(figures, order)
+        cell = row.cell("mirror")
+        if number == 1 and trim > 0:
+            for unit, drain in enumerate(order):
+                if drain != "A":
+                    continue
+                start = (1 + 2 * SEGMENTS * unit) * pitch
+                end = start + 2 * SEGMENTS * pitch
+                cut(row, cell, DIFF, db.DBox(start, width * (1 - trim), end, width + 0.1).to_itype(row.dbu))
+        for layer in row.layer_indexes():
+            info = row.get_info(layer)
+            target = layout.layer(info.layer, info.datatype)
+            shift = db.DTrans(0, number * row_pitch)
+            for shape in cell.shapes(layer).each():
+                top.shapes(target).insert(shape.dpolygon.transformed(shift) if not shape.is_text()
+                                          else shape.dtext.transformed(shift))
+    return layout, row_pitch
+
+
+def stacked_offset(figures, order, trim):
+    """A's centroid in y from the centre of the gate frame, in row pitches as
+    the structure check measures them, for the rows of stacked_rows."""
+    length, width, pitch = figures
+    row_pitch = width + 7.0
+    gates = []
+    for number in (0, 1):
+        bottom = number * row_pitch
+        gates.append(("dummy", number, bottom, width))
+        for drain in order:
+            height = width * (1 - trim) if number == 1 and drain == "A" else width
+            gates += [(drain, number, bottom, height)] * (2 * SEGMENTS)
+        gates.append(("dummy", number, bottom, width))
+    low = min(bottom for _, _, bottom, _ in gates)
+    high = max(bottom + height for _, _, bottom, height in gates)
+    centre = (low + high) / 2
+    area = sum(height for drain, _, _, height in gates if drain == "A")
+    moment = sum(height * (bottom + height / 2) for drain, _, bottom, height in gates if drain == "A")
+    levels = [sum(bottom + height / 2 for _, n, bottom, height in gates if n == number)
+              / sum(1 for _, n, _, _ in gates if n == number) for number in (0, 1)]
+    return (moment / area - centre) / (levels[1] - levels[0])
+
+
+def trim_for(figures, order, offset):
+    """The trim that moves A's centroid by offset row pitches (downward)."""
+    low, high = 0.0, 0.9
+    for _ in range(60):
+        middle = (low + high) / 2
+        if -stacked_offset(figures, order, middle) < offset:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 4)
+
+
 def main(build, folder):
     os.makedirs(folder, exist_ok=True)
     array = os.path.join(build, "bjt_array.gds")
@@ -216,6 +281,15 @@ def main(build, folder):
     for name, offset in (("row_wider_inside.gds", 0.095), ("row_wider_outside.gds", 0.106)):
         extra = round(figures[1] * 2 * offset / (20 - offset), 3)
         save(draw_row(figures, ["A", "B", "VREF", "VREF", "B", "A"], wider=(0, extra)), folder, name)
+
+    # Two rows A B VREF VREF B A, with A's gates in the upper row shortened
+    # from the top, so that A's centroid moves down by 0.09 and 0.11 row
+    # pitches (the bound in y is a tenth of the row pitch), and untrimmed
+    order = ["A", "B", "VREF", "VREF", "B", "A"]
+    for name, offset in (("rows_centred.gds", 0.0), ("rows_low_inside.gds", 0.09), ("rows_low_outside.gds", 0.11)):
+        trim = trim_for(figures, order, offset) if offset > 0 else 0.0
+        layout, _ = stacked_rows(figures, order, trim)
+        save(layout, folder, name)
 
     # Mirror with the label of its VREF bus removed
     layout, cell = load(row, "mirror")

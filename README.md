@@ -64,7 +64,7 @@ The headroom rules hold at every point. A rule just past its bound stops `size`.
 
 The second stage is accepted when the `loop` bench gives 50 degrees and 8 kHz at every corner of the lock, `tc` 25 ppm/C or less and `dc` 150 mV of MN5 VDS and tail VSD, all with C_X within the area limit. A stage that meets all but the frequency is kept only when no tail meets them all, and then the slowest corner is printed. Every corner must give every figure, so a bench that gives none at one corner fails the step. `size` prints each corner's start-up budget from the loop's unity-gain frequency, a release at 30 us with 30 % error and then linear settling to 1 %. MPD is one short device whose current is read from the point decks, and C_X is drawn in both MIM layers of the kit, counted at 2.8 fF/um2 of footprint.
 
-`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees and 25 ppm/C at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/`. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`.
+`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees and 25 ppm/C at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/`. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`. `-record FILE` writes every simulation result of the run to FILE, keyed by the SHA-256 of all that the simulation reads (a point deck with the kit's ngspice init file; a bench through signoff with its corners and every file of the tree, and for the loop bench its script, `lib/loop.tcl`, `lib/benches.tcl`, `lib/kits.tcl` and the kit file), and `-replay FILE` takes a result from FILE wherever its key is there and simulates the rest. `size-regenerates` replays `tests/cases/size_replay_sky130A.txt`, which `make size-record` writes from a full search, so that CI simulates only what changed since; the kit's model files and the tools are not part of the key, so the record is written again when either changes.
 
 The block has one topology for both kits, drawn by hand in `xschem/banba.sch` with the bias, the error amplifier and the core from left to right and the start-up below. Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and `size` rewrites only the attributes of its kit, never the drawing. The symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`, with the supply marks `xschem/supply_vdd.sym` and `xschem/supply_vss.sym`) read only their own kit's pair, and the kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
