@@ -474,13 +474,16 @@ proc mirlaw::signoff_sim {kit tree bench corners keys} {
     puts $handle "\[\[bench\]\]\nname = \"loop\"\ncommand = \"tclsh xschem/benches/loop.tcl [dict get $kit name] banba\"\ncell = \"banba\""
     close $handle
     # The key: the bench, its corners and the text of every file it reads,
-    # the tree's own path left out
-    set parts [list signoff_sim $bench $corners [string map [list $relative TREE] [replay_file_text $config]] \
+    # with the paths of the tree and of the project, which netlists name in
+    # their headers, left out, so that a run in another folder or clone
+    # finds its results
+    set anywhere [list [file normalize $tree] TREE $relative TREE [file normalize $root] ROOT]
+    set parts [list signoff_sim $bench $corners [string map $anywhere [replay_file_text $config]] \
         [replay_file_text [file join $root [dict get $kit block lock]]]]
     foreach path [concat [list [file join $tree banba.spice]] \
             [lsort [glob -nocomplain -directory [file join $tree netlist [dict get $kit name]] *.spice]] \
             [lsort [glob -nocomplain -directory [file join $tree benches] *.spice]]] {
-        lappend parts [string range $path [string length $tree] end] [replay_file_text $path]
+        lappend parts [string range $path [string length $tree] end] [string map $anywhere [replay_file_text $path]]
     }
     if {$bench eq "loop"} {
         # The loop bench is the project's own command: its script, the code
@@ -502,7 +505,9 @@ proc mirlaw::signoff_sim {kit tree bench corners keys} {
     cd $root
     # A missed row ends signoff sim with status 1, and the figures are
     # judged here, so only missing figures fail.
+    puts stderr "mirlaw: signoff sim $bench at [join $corners {, }] ([file tail $tree])"
     set status [catch {exec {*}$command 2>@1} output]
+    puts stderr "mirlaw: signoff sim $bench done"
     cd $here
     set runs [file join $out spec $bench]
     set figures [dict create]

@@ -66,7 +66,7 @@ proc mirlaw::characterize {args} {
 # Every value is checked here, before the self-test and the decks.
 proc mirlaw::characterize_run {args} {
     variable root
-    set options [options $args {kit "" dev "" currents "" areas "" samples 200 seed 1 out ""}]
+    set options [options $args [defaults characterize]]
     set kit [kit [dict get $options kit]]
     set kit_name [dict get $kit name]
     set name [dict get $options dev]
@@ -88,11 +88,14 @@ proc mirlaw::characterize_run {args} {
         error "-seed must be an integer, got '$seed'"
     }
 
-    # Currents
+    # Currents, in SPICE's forms: a number with an optional scale, and an A
+    # after a scale as SPICE reads 1nA (a bare A would be SPICE's atto)
     set currents {}
     foreach text [dict get $options currents] {
-        if {[catch {spice_number $text} current]} {
-            error "-currents: '$text' is not a number"
+        set number $text
+        regexp -nocase {^(.*(?:meg|[fpnumk]))a$} $text -> number
+        if {[catch {spice_number $number} current]} {
+            error "-currents: '$text' is not a current; write a number with an optional scale (f p n u m k meg) and unit A, such as 8n, 8nA, 0.8u or 8e-9"
         }
         if {$current <= 0} {
             error "-currents: a current is positive, got '$text'"
@@ -121,13 +124,58 @@ proc mirlaw::characterize_run {args} {
     set command [list bin/mirlaw characterize -kit $kit_name -dev $name \
         -currents [join [dict get $options currents]] -areas [join $areas] -samples $samples -seed $seed]
     if {$out ne ""} {
+        out_path $out
         lappend command -out $out
     } else {
         set out [file join $root tables $kit_name $name.tcl]
+        replacement_note $out $currents $areas
     }
     return [dict create kit $kit kit_name $kit_name name $name device $device \
         currents $currents areas $areas units $units samples $samples seed $seed out $out \
         command [join [lmap word $command {shell_word $word}]]]
+}
+
+# A table's path must name a file whose folder is, or can become, a folder
+proc mirlaw::out_path {path} {
+    if {[file isdirectory $path]} {
+        error "-out: $path is a folder; give the table's file name"
+    }
+    set folder [file dirname [file normalize $path]]
+    while {![file exists $folder]} {
+        set folder [file dirname $folder]
+    }
+    if {![file isdirectory $folder]} {
+        error "-out: $folder is a file, so the table cannot go under it"
+    }
+    if {![file writable $folder]} {
+        error "-out: the folder $folder is not writable"
+    }
+}
+
+# Says on stderr, before any run, that a committed table of other currents
+# or areas will be replaced, and how to keep it
+proc mirlaw::replacement_note {path currents areas} {
+    if {![file exists $path] || [catch {read_table $path} table]} {
+        return
+    }
+    set old_currents [lsort -real [dict keys [dict get $table currents]]]
+    set old_areas [lsort -real [lmap unit [dict get $table units] {dict get $unit area}]]
+    set new_currents [lsort -real $currents]
+    set new_areas [lsort -real $areas]
+    set same [expr {[llength $old_currents] == [llength $new_currents] && [llength $old_areas] == [llength $new_areas]}]
+    foreach old $old_currents new $new_currents {
+        if {$same && abs($old / $new - 1) > 1e-6} {
+            set same 0
+        }
+    }
+    foreach old $old_areas new $new_areas {
+        if {$same && $old != $new} {
+            set same 0
+        }
+    }
+    if {!$same} {
+        puts stderr "mirlaw characterize: this run replaces $path, of currents [join [lmap c $old_currents {format %g $c}]] and areas [join $old_areas], with currents [join [lmap c $new_currents {format %g $c}]] and areas [join $new_areas]; -out FILE keeps the committed table"
+    }
 }
 
 # The unit pairs of each area: instance sizes or device counts, and WL.

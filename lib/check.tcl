@@ -2,8 +2,7 @@
 
 proc mirlaw::check {args} {
     variable root
-    set options [options $args {kit sky130A corners {tt ss ff} mc 40 seed 7 from "" pending ""
-        proofs {sigma_vref sensitivities zero_tc_ratio}}]
+    set options [options $args [defaults check]]
     set kit [kit [dict get $options kit]]
     set kit_name [dict get $kit name]
     if {![dict exists $kit block signoff_config]} {
@@ -27,15 +26,26 @@ proc mirlaw::check {args} {
     set design [read_design [file join $root designs $kit_name.tcl]]
     set folder [file join $root build check $kit_name]
 
-    # Samples, from a sign-off run or from signoff sim
+    # Samples, from a sign-off run or from signoff sim. Everything that the
+    # simulations need is checked first, and a new run works in a folder of
+    # its own, which replaces the earlier results only once its simulations
+    # have passed.
     set from [dict get $options from]
     if {$from eq ""} {
         set corners [check_corners $kit [dict get $options corners]]
-        file delete -force $folder
+        if {"sigma_vref" in $proofs && [dict get $options mc] < 3} {
+            error "-mc must be at least 3 samples, the fewest that give a sigma and its interval, got [dict get $options mc]"
+        }
+        check_built $kit
+        set fresh $folder.new
+        file delete -force $fresh
         run_signoff_sim $kit [list dc tc line loop psrr noise --corner [join $corners ,] --samples 0] \
-            [file join $folder corners]
+            [file join $fresh corners]
+        run_signoff_sim $kit [list dc --corner tt --samples [dict get $options mc] --seed [dict get $options seed]] \
+            [file join $fresh mc]
+        file delete -force $folder
+        file rename $fresh $folder
         set from [file join $folder mc]
-        run_signoff_sim $kit [list dc --corner tt --samples [dict get $options mc] --seed [dict get $options seed]] $from
         set run [read_run $from 0]
     } else {
         set run [read_run $from 1]
@@ -57,8 +67,32 @@ proc mirlaw::check {args} {
     return [check_verdict $kit_name $parts $pending]
 }
 
-# The lock's corners whose process is in the list
+# The built files that the kit's sign-off configuration reads: its
+# schematic and bench decks under build/, and the layouts of its cells
+proc mirlaw::check_built {kit} {
+    variable root
+    set config [file join $root [dict get $kit block signoff_config]]
+    set text [read_file $config]
+    set missing {}
+    foreach {- path} [regexp -all -inline {"(build/[^"{}]+)"} $text] {
+        if {![file exists [file join $root $path]]} {
+            lappend missing $path
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "run make all first: [join $missing {, }] [expr {[llength $missing] == 1 ? "is" : "are"}] not built"
+    }
+}
+
+# The lock's corners whose process is in the list; a process that no
+# corner of the lock has is refused
 proc mirlaw::check_corners {kit processes} {
+    set known [lsort -unique [lmap corner [kit_corners $kit] {dict get $corner process}]]
+    foreach process $processes {
+        if {$process ni $known} {
+            error "-corners: no corner of the lock has the process $process; known: [join $known {, }]"
+        }
+    }
     set names {}
     foreach corner [kit_corners $kit] {
         if {[dict get $corner process] in $processes} {

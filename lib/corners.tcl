@@ -135,6 +135,8 @@ proc mirlaw::run_decks {kit folder decks} {
         }
     }
     set running 0
+    set finished 0
+    set total [llength $queue]
     set results [dict create]
     set here [pwd]
     while {[llength $queue] > 0 || $running > 0} {
@@ -156,6 +158,8 @@ proc mirlaw::run_decks {kit folder decks} {
         }
         vwait mirlaw::deck_done
         incr running -1
+        incr finished
+        puts stderr "mirlaw: [file tail $folder]/$mirlaw::deck_done done, $finished of $total"
     }
     foreach name [dict keys $decks] {
         if {[dict exists $replayed $name]} {

@@ -4,9 +4,10 @@ proc mirlaw::read_spec {path kit_name} {
     if {![file exists $path]} {
         error "spec $path not found"
     }
-    if {[catch {source $path} spec] || [catch {dict size $spec}]} {
-        error "spec $path is garbled"
-    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set spec [spec_data $text "spec $path"]
     if {![dict exists $spec $kit_name]} {
         error "spec $path has no entry for $kit_name"
     }
@@ -64,6 +65,55 @@ proc mirlaw::read_spec {path kit_name} {
         error "spec $path: temperatures of $kit_name start at [lindex [dict get $entry temperatures] 0] C, below absolute zero"
     }
     return $entry
+}
+
+# The spec is data, never run: comment lines, then each kit's name and its
+# entry of keys and values in braces. A character that Tcl would take for a
+# command, a variable or an escape is refused with its line, and so is a
+# brace left open or closed twice.
+proc mirlaw::spec_data {text label} {
+    set lines [split $text \n]
+    set data {}
+    set depth 0
+    set opened 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index [string trimleft $line] 0] eq "#" && $depth == 0} {
+            lappend data ""
+            continue
+        }
+        foreach character {\[ \] \$ \\ \;} name {"\[" "\]" "\$" "a backslash" ";"} {
+            if {[string first $character $line] >= 0} {
+                error "$label, line $number: $name would make Tcl run or substitute something; the spec holds values only"
+            }
+        }
+        if {$depth == 0 && [regexp {^\s*dict\s} $line]} {
+            error "$label, line $number: 'dict' is a command; write each kit as its name and its entry in braces"
+        }
+        foreach character [split $line ""] {
+            if {$character eq "\{"} {
+                if {$depth == 0} {
+                    set opened $number
+                }
+                incr depth
+            } elseif {$character eq "\}"} {
+                incr depth -1
+                if {$depth < 0} {
+                    error "$label, line $number: a closing brace that no brace opened"
+                }
+            }
+        }
+        lappend data $line
+    }
+    if {$depth > 0} {
+        error "$label, line $opened: the brace opened here is not closed"
+    }
+    set data [join $data \n]
+    if {[catch {llength $data} count] || $count % 2 != 0} {
+        error "$label: the spec is not pairs of a kit's name and its entry"
+    }
+    return $data
 }
 
 proc mirlaw::load_table {kit_name device} {

@@ -1,7 +1,7 @@
 # SIZE
 
 proc mirlaw::size {args} {
-    set options [options $args {kit "" spec "" out "" write 1 replay "" record ""}]
+    set options [options $args [defaults size]]
     replay_start [dict get $options replay] [dict get $options record]
     try {
         set design [size_run $options]
@@ -19,17 +19,17 @@ proc mirlaw::size_run {options} {
     set kit [kit [dict get $options kit]]
     set kit_name [dict get $kit name]
     if {![dict exists $kit block]} {
-        error "kit $kit_name has no block facts yet"
+        error "sizing the block on $kit_name is not built yet (the row mirlaw:size:$kit_name of signoff/pending); kits sized so far: [join [sized_kits] {, }]"
     }
     if {[dict get $options spec] eq ""} {
         error "-spec is required"
     }
     set spec [read_spec [dict get $options spec] $kit_name]
     size_inputs $kit $options
-    set folder [file join $root build size $kit_name]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [size_folder $kit_name]
+    puts stderr "mirlaw size: runs in $folder"
 
+    puts stderr "mirlaw size: hand design"
     set hand [hand_design $kit $spec $folder]
     set design [first_design $kit $spec $hand]
     set spec_file [file normalize [dict get $options spec]]
@@ -40,8 +40,11 @@ proc mirlaw::size_run {options} {
     set corners [kit_corners $kit]
     set points [headroom_points $corners [dict get $spec temperatures] [lindex [dict get $spec supply] 0]]
 
+    puts stderr "mirlaw size: mirror forms"
     set design [choose_mirror $kit $spec $hand $design $points $folder]
+    puts stderr "mirlaw size: second stage"
     set design [choose_amplifier $kit $spec $hand $design $points $corners $folder]
+    puts stderr "mirlaw size: final loop, load and headroom checks"
     set hand [dict get $design hand]
     set names [lmap corner $corners {dict get $corner name}]
     dict set design loop [loop_check $kit $design [file join $folder final] $names]
@@ -71,6 +74,34 @@ proc mirlaw::size_run {options} {
         publish $kit $design $folder $target
     }
     return $design
+}
+
+# The kits whose facts hold the block, which size can size
+proc mirlaw::sized_kits {} {
+    variable root
+    set names {}
+    foreach path [lsort [glob -directory [file join $root kits] *.tcl]] {
+        set name [file rootname [file tail $path]]
+        if {![catch {kit $name} facts] && [dict exists $facts block]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# A new folder for one run of size under build/size/<kit>, so that a run
+# never deletes the folder of another, begun beside it or before it
+proc mirlaw::size_folder {kit_name} {
+    variable root
+    set base [file join $root build size $kit_name]
+    file mkdir $base
+    set count 1
+    while {[file exists [file join $base run-[pid]-$count]]} {
+        incr count
+    }
+    set folder [file join $base run-[pid]-$count]
+    file mkdir $folder
+    return $folder
 }
 
 # HAND DESIGN

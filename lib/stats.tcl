@@ -22,7 +22,7 @@ proc mirlaw::sigma {values} {
 }
 
 # Quantile of the chi-square distribution with the given degrees of freedom,
-# by bisection on its distribution function.
+# by bisection on tcllib's distribution function
 proc mirlaw::chi_square_quantile {probability freedom} {
     if {$probability <= 0.0 || $probability >= 1.0} {
         error "probability $probability outside (0, 1)"
@@ -30,11 +30,12 @@ proc mirlaw::chi_square_quantile {probability freedom} {
     if {$freedom <= 0} {
         error "chi-square with $freedom degrees of freedom"
     }
+    package require math::statistics
     set low 0.0
     set high [expr {$freedom + 10.0 * sqrt(2.0 * $freedom) + 10.0}]
     for {set step 0} {$step < 200} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[gamma_lower [expr {$freedom / 2.0}] [expr {$middle / 2.0}]] < $probability} {
+        if {[::math::statistics::cdf-chisquare $freedom $middle] < $probability} {
             set low $middle
         } else {
             set high $middle
@@ -43,67 +44,9 @@ proc mirlaw::chi_square_quantile {probability freedom} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Regularized lower incomplete gamma function P(a, x): a series below
-# a + 1, a continued fraction above.
-proc mirlaw::gamma_lower {a x} {
-    if {$x <= 0.0} {
-        return 0.0
-    }
-    set front [expr {exp(-$x + $a * log($x) - [log_gamma $a])}]
-    if {$x < $a + 1.0} {
-        set term [expr {1.0 / $a}]
-        set sum $term
-        for {set n 1} {$n < 1000} {incr n} {
-            set term [expr {$term * $x / ($a + $n)}]
-            set sum [expr {$sum + $term}]
-            if {abs($term) < abs($sum) * 1e-15} {
-                break
-            }
-        }
-        return [expr {$front * $sum}]
-    }
-    set tiny 1e-300
-    set b [expr {$x + 1.0 - $a}]
-    set c [expr {1.0 / $tiny}]
-    set d [expr {1.0 / $b}]
-    set h $d
-    for {set n 1} {$n < 1000} {incr n} {
-        set an [expr {-$n * ($n - $a)}]
-        set b [expr {$b + 2.0}]
-        set d [expr {$an * $d + $b}]
-        if {abs($d) < $tiny} {
-            set d $tiny
-        }
-        set c [expr {$b + $an / $c}]
-        if {abs($c) < $tiny} {
-            set c $tiny
-        }
-        set d [expr {1.0 / $d}]
-        set delta [expr {$d * $c}]
-        set h [expr {$h * $delta}]
-        if {abs($delta - 1.0) < 1e-15} {
-            break
-        }
-    }
-    return [expr {1.0 - $front * $h}]
-}
-
-# Lanczos approximation of ln Gamma(a), for a > 0
-proc mirlaw::log_gamma {a} {
-    set coefficients {76.18009172947146 -86.50532032941677 24.01409824083091
-        -1.231739572450155 0.1208650973866179e-2 -0.5395239384953e-5}
-    set y $a
-    set temporary [expr {$a + 5.5}]
-    set temporary [expr {$temporary - ($a + 0.5) * log($temporary)}]
-    set series 1.000000000190015
-    foreach coefficient $coefficients {
-        set y [expr {$y + 1.0}]
-        set series [expr {$series + $coefficient / $y}]
-    }
-    return [expr {-$temporary + log(2.5066282746310005 * $series / $a)}]
-}
-
 # Quantile of the standard normal distribution (Acklam's rational form).
+# It stays by hand: tcllib's cdf-normal is good to about 5e-4 only (its
+# quantile by bisection gave 1.96044 for 0.975, against 1.95996).
 proc mirlaw::normal_quantile {probability} {
     if {$probability <= 0.0 || $probability >= 1.0} {
         error "probability $probability outside (0, 1)"

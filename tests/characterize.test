@@ -330,8 +330,10 @@ proc model_value {file pattern} {
     return $value
 }
 
+# The device cards read copies of the committed tables (tests/fixtures/tables),
+# which a user's own characterize run does not overwrite.
 proc table_entry {kit device current} {
-    set table [mirlaw::read_table [file join $::root tables $kit $device.tcl]]
+    set table [mirlaw::read_table [file join $::root tests fixtures tables $kit $device.tcl]]
     dict get $table currents $current
 }
 
@@ -361,5 +363,5 @@ test card-bipolar-area {bipolar units of 1, 4 and 16 devices follow the law of a
 } -result {1 1}
 
 test card-npn-few-na {npn13G2 is characterised at 8 nA per device} -body {
-    dict exists [mirlaw::read_table [file join $::root tables ihp-sg13g2 npn13G2.tcl]] currents 8e-09
+    dict exists [mirlaw::read_table [file join $::root tests fixtures tables ihp-sg13g2 npn13G2.tcl]] currents 8e-09
 } -result 1

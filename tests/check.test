@@ -262,3 +262,31 @@ test check-sigma-interval {the sigma's 95 % interval against its hand value} -bo
     list [format %.3f [dict get $proof sigma]] [expr {abs([dict get $proof low] - 0.5415) < 0.001}] \
         [expr {abs([dict get $proof high] - 0.8488) < 0.001}]
 } -output {*95 % interval 0.541 to 0.849 %*} -match glob -result {0.661 1 1}
+
+# OPTIONS BEFORE ANY RUN
+test check-corners-unknown {a process that no corner of the lock has is refused with the known ones} -body {
+    list [catch {mirlaw::check -kit sky130A -corners {tt sf xx}} message] $message
+} -result {1 {-corners: no corner of the lock has the process xx; known: ff, fs, sf, ss, tt}}
+
+test check-mc-small {fewer than 3 samples are refused at once, and earlier results stay} -body {
+    set folder [file join $::root build check sky130A]
+    file mkdir $folder
+    set marker [file join $folder earlier_result]
+    close [open $marker w]
+    set outcomes [lmap count {0 2} {
+        list [catch {mirlaw::check -kit sky130A -mc $count} message] [string match "-mc must be at least 3 samples*got $count" $message]
+    }]
+    set kept [file exists $marker]
+    file delete $marker
+    list $outcomes $kept
+} -result {{{1 1} {1 1}} 1}
+
+test check-not-built {a missing bench deck stops check with the advice to build first} -body {
+    global scratch
+    set config [file join $scratch unbuilt.toml]
+    set handle [open $config w]
+    puts $handle "deck = \"build/sky130/benches/none_such.spice\"\nlayout = \"build/sky130/{cell}.gds\""
+    close $handle
+    set kit [dict create name sky130A block [dict create signoff_config $config]]
+    list [catch {mirlaw::check_built $kit} message] $message
+} -result {1 {run make all first: build/sky130/benches/none_such.spice is not built}}

@@ -138,7 +138,7 @@ test spec-unknown-key {a misspelt key is refused, naming it} -body {
 } -result {spec FILE: unknown key sigma_pc for sky130A; known: vref, branch_current, ratio, sigma_pct, area_limit, supply, temperatures}
 
 test spec-entry-garbled {a kit entry that is not a dict is refused} -body {
-    set path [write_text [file join $inputs entry.tcl] "dict create sky130A {vref 0.6 ratio}\n"]
+    set path [write_text [file join $inputs entry.tcl] "sky130A {vref 0.6 ratio}\n"]
     outcome $path {mirlaw::read_spec $path sky130A}
 } -result {spec FILE: the entry of sky130A is garbled}
 
@@ -242,9 +242,27 @@ test currents-negative {a negative current is refused} -body {
     run_outcome -currents {-1n 1u}
 } -result {-currents: a current is positive, got '-1n'}
 
-test currents-garbled {a current with a unit letter is refused} -body {
-    run_outcome -currents {1nA 1u}
-} -result {-currents: '1nA' is not a number}
+test currents-spice-unit {a current in SPICE's form with its unit passes, as SPICE reads 1nA} -body {
+    list [run_outcome -currents {1nA 10uA}] [run_outcome -currents {1NA 1megA}]
+} -result {ok ok}
+
+test currents-garbled {a current with a foreign letter, or a bare A (SPICE's atto), is refused with the allowed forms} -body {
+    list [run_outcome -currents {1nX 1u}] [run_outcome -currents {1A 1u}]
+} -result {{-currents: '1nX' is not a current; write a number with an optional scale (f p n u m k meg) and unit A, such as 8n, 8nA, 0.8u or 8e-9} {-currents: '1A' is not a current; write a number with an optional scale (f p n u m k meg) and unit A, such as 8n, 8nA, 0.8u or 8e-9}}
+
+test out-folder {-out naming a folder, or a path under a file, is refused before any run} -body {
+    set file [write_text [file join $inputs plain_file.txt] "not a folder\n"]
+    list [run_outcome -out $inputs] [string map [list $file FILE] [run_outcome -out [file join $file table.tcl]]] \
+        [run_outcome -out [file join $inputs new_folder table.tcl]]
+} -result [list "-out: $inputs is a folder; give the table's file name" {-out: FILE is a file, so the table cannot go under it} ok]
+
+test tables-replacement-note {a run that would replace a committed table of other currents says so on stderr first} -body {
+    mirlaw::replacement_note [file join $::root tables ihp-sg13g2 npn13G2.tcl] {1e-9 1e-8 1e-7 1e-6 1e-5} {1 4 16}
+} -errorOutput {*replaces *npn13G2.tcl, of currents 1e-09 8e-09 1e-08 1e-07 1e-06 1e-05 and areas 1 4 16, with currents 1e-09 1e-08 1e-07 1e-06 1e-05 and areas 1 4 16; -out FILE keeps the committed table*} -match glob
+
+test tables-same-sets {a run of the committed table's own currents and areas, in any order, says nothing} -body {
+    mirlaw::replacement_note [file join $::root tables ihp-sg13g2 npn13G2.tcl] {1e-5 1e-9 8e-9 1e-8 1e-7 1e-6} {16 4 1}
+} -errorOutput {}
 
 test currents-twice {one current given twice is refused} -body {
     run_outcome -currents {1n 1e-9}
@@ -282,3 +300,30 @@ test characterize-zero-current {characterize refuses a current of 0 at once} -bo
         -currents {0 1u} -samples 2 -out $out 2>@1} output]
     list $status [lindex [split $output \n] 0] [file exists $out]
 } -result {1 {mirlaw characterize: -currents: a current is positive, got '0'} 0}
+
+# HELP
+proc mirlaw_command {args} {
+    set status [catch {exec tclsh [file join $::root bin mirlaw] {*}$args 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+}
+
+test help-forms {mirlaw alone, help, --help and -h print the commands and exit 0} -body {
+    lmap form {{} help --help -h} {mirlaw_command {*}$form}
+} -result [lrepeat 4 {0 {usage: mirlaw COMMAND [-option value ...]}}]
+
+test help-command {each command's help, as help CMD or CMD -h, lists every option the command takes, with its default} -body {
+    set result {}
+    foreach command {characterize size check} {
+        set text [mirlaw::help_text $command]
+        catch {mirlaw::$command -nosuch x} message
+        regexp {known: (.*)$} $message -> known
+        set listed [regexp -all -inline -line {^  -\w+} $text]
+        lappend result [expr {[lmap option $listed {string trim $option}] eq $known}] \
+            [lindex [mirlaw_command help $command] 0] [lindex [mirlaw_command $command -h] 0]
+    }
+    list $result [string match {*-samples*Monte Carlo samples per area and current \[200\]*} [mirlaw::help_text characterize]]
+} -result {{1 0 0 1 0 0 1 0 0} 1}
+
+test help-unknown {an unknown command, or help on one, fails with the commands named} -body {
+    list [mirlaw_command nosuch] [mirlaw_command help nosuch]
+} -result {{1 {mirlaw: no command nosuch; commands: characterize, size, check (mirlaw help lists them)}} {1 {mirlaw help: no command nosuch; commands: characterize, size, check}}}

@@ -78,3 +78,9 @@ test replay-key-parts {the key changes with any part, and not with a repeat} -bo
         [expr {[mirlaw::replay_key {a b}] eq [mirlaw::replay_key {a c}]}] \
         [expr {[mirlaw::replay_key {{a b} c}] eq [mirlaw::replay_key {a {b c}}]}]
 } -result {1 0 0}
+
+test run-decks-progress {each deck that ends is named on stderr with the count so far} -body {
+    global scratch replay_kit
+    mirlaw::run_decks $replay_kit [file join $scratch progress] [dict create one [divider_deck 1] two [divider_deck 2]]
+    return
+} -errorOutput {*mirlaw: progress/* done, 1 of 2*mirlaw: progress/* done, 2 of 2*} -match glob

@@ -77,3 +77,33 @@ test schematic-topology-missing {a netlist without instances fails} -body {
     close $handle
     topology $empty
 } -returnCodes error -match glob -result {*holds no instances}
+
+# What a user sees on opening the schematics: the benches keep their
+# control text in a code symbol that does not draw it, so the circuit is not
+# a speck beside one long line, and every sized symbol shows its size.
+test bench-control-hidden {each bench schematic holds its control in code.sym, which does not draw the text} -body {
+    set shown {}
+    foreach path [lsort [glob [file join $::root xschem benches *.sch]]] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {[string first "code_shown.sym" $text] >= 0 || [string first "C {code.sym}" $text] < 0} {
+            lappend shown [file tail $path]
+        }
+    }
+    set shown
+} -result {}
+
+test symbols-show-size {every kit symbol whose netlist line takes a width shows it on the instance} -body {
+    set missing {}
+    foreach path [lsort [glob [file join $::root xschem symbols * *.sym]]] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set lines [lsearch -all -inline -glob [split $text \n] "T *"]
+        if {[regexp {format="[^"]*w=(@W_\w+)} $text -> width] && [lsearch -glob $lines "*$width*"] < 0} {
+            lappend missing [file tail [file dirname $path]]/[file tail $path]
+        }
+    }
+    set missing
+} -result {}

@@ -388,17 +388,43 @@ test spec-read {the committed spec reads for sky130A} -body {
     dict get [mirlaw::read_spec [file join $::root spec banba.tcl] sky130A] vref
 } -result 0.6
 
-test spec-garbled {a garbled spec is an error} -body {
-    list [catch {mirlaw::read_spec [spec_file garbled.tcl "dict create sky130A \{vref"] sky130A} message] \
-        [string match "*garbled*" $message]
+test spec-garbled {a spec with a brace left open is refused, naming the line where it opened} -body {
+    list [catch {mirlaw::read_spec [spec_file garbled.tcl "# targets\nsky130A \{vref 0.6\n  ratio 8"] sky130A} message] \
+        [string match "*garbled.tcl, line 2: the brace opened here is not closed" $message]
+} -result {1 1}
+
+test spec-command {a command in the spec is refused, and does not run} -body {
+    set made [file join $::scratch made_by_spec]
+    file delete -force $made
+    set path [spec_file command.tcl "sky130A {vref 0.6 ratio \[close \[open $made w\]\]}"]
+    list [catch {mirlaw::read_spec $path sky130A} message] [string match "*command.tcl, line 1: \\\[ would make Tcl run*" $message] \
+        [file exists $made]
+} -result {1 1 0}
+
+test spec-variable {a variable or a backslash in the spec is refused} -body {
+    list [catch {mirlaw::read_spec [spec_file variable.tcl "sky130A {vref \$x}"] sky130A} first] \
+        [catch {mirlaw::read_spec [spec_file backslash.tcl "sky130A {vref 0.6 \\\n ratio 8}"] sky130A} second] \
+        [string match "*line 1: \$ would*" $first] [string match "*line 1: a backslash would*" $second]
+} -result {1 1 1 1}
+
+test spec-dict-create {the old form that ran dict create is refused with the new form named} -body {
+    list [catch {mirlaw::read_spec [spec_file old.tcl "dict create sky130A {vref 0.6}"] sky130A} message] $message
+} -match glob -result {1 {*old.tcl, line 1: 'dict' is a command; write each kit as its name and its entry in braces}}
+
+test spec-brace-closed-twice {a closing brace with no opening one is refused with its line} -body {
+    list [catch {mirlaw::read_spec [spec_file closed.tcl "sky130A {vref 0.6}\n\x7d"] sky130A} message] [string match "*closed.tcl, line 2: a closing brace*" $message]
+} -result {1 1}
+
+test spec-odd-words {a kit without its entry is refused} -body {
+    list [catch {mirlaw::read_spec [spec_file odd.tcl "sky130A {vref 0.6} ihp-sg13g2"] sky130A} message] [string match "*not pairs of a kit's name and its entry" $message]
 } -result {1 1}
 
 test spec-missing-key {a spec without the target sigma is an error} -body {
-    list [catch {mirlaw::read_spec [spec_file nosigma.tcl {dict create sky130A {vref 0.6 branch_current 1u ratio 8 area_limit 50000 supply {2.0 3.6}}}] sky130A} message] $message
+    list [catch {mirlaw::read_spec [spec_file nosigma.tcl {sky130A {vref 0.6 branch_current 1u ratio 8 area_limit 50000 supply {2.0 3.6}}}] sky130A} message] $message
 } -result [list 1 "spec [file join $scratch nosigma.tcl] lacks sigma_pct for sky130A"]
 
 test spec-vref-over-1v {a reference of 1 V or more is refused} -body {
-    catch {mirlaw::read_spec [spec_file high.tcl {dict create sky130A {vref 1.0 branch_current 1u ratio 8 sigma_pct 0.7 area_limit 50000 supply {2.0 3.6}}}] sky130A}
+    catch {mirlaw::read_spec [spec_file high.tcl {sky130A {vref 1.0 branch_current 1u ratio 8 sigma_pct 0.7 area_limit 50000 supply {2.0 3.6}}}] sky130A}
 } -result 1
 
 test size-nokit {size refuses an unknown kit} -body {
@@ -893,7 +919,7 @@ proc area_design {capacitance} {
 proc area_hand {beyond} {
     set startup [expr {3 * 0.42 * 20 + 2 * 1 + 1 * 1 + 2 * 1 + 2 * 1}]
     set gate [expr {600 + 2 + 60 + 400 + 400 + (40 + 40 + 40 + 16 + 16) + $startup}]
-    expr {(3.25 * $gate + (5 * 7.10) ** 2 + 1500.0 + $beyond) * 1.15}
+    expr {(3.25 * $gate + 1.263 * (5 * 7.10) ** 2 + 1500.0 + $beyond) * 1.15}
 }
 
 # 2.8 pF takes 1,000 um2, under the resistors' 1,500; 5.6 pF takes 2,000,
@@ -904,7 +930,7 @@ test area-hand {the area estimate against a hand sum, C_X over and beyond the re
     set beyond [mirlaw::area_estimate $kit [area_design 5.6e-12]]
     list [format %.1f [dict get $over total]] [format %.1f [area_hand 0]] [dict get $over capacitor_over] \
         [format %.1f [dict get $beyond total]] [format %.1f [area_hand 500]] [dict get $beyond capacitor_over]
-} -result {9327.0 9327.0 1 9902.0 9902.0 0}
+} -result {9708.1 9708.1 1 10283.1 10283.1 0}
 
 # The estimate of the committed design plus 500 um2 as the limit: C_X is
 # cut in 5 % steps until the block fits, and one step more would not
@@ -967,3 +993,19 @@ test size-mirror-degeneration {size prices the source-degenerated mirror form be
     }]
     expr {"degenerated" in $kinds ? "priced" : "stacks only: $kinds"}
 } -result priced
+
+test size-folder-own {each run of size gets a folder of its own and leaves the others} -body {
+    set base [file join $::root build size sky130A]
+    file mkdir [file join $base earlier]
+    close [open [file join $base earlier marker] w]
+    set first [mirlaw::size_folder sky130A]
+    set second [mirlaw::size_folder sky130A]
+    set result [list [expr {$first ne $second}] [file isdirectory $first] [file isdirectory $second] \
+        [file exists [file join $base earlier marker]]]
+    file delete -force $first $second [file join $base earlier]
+    set result
+} -result {1 1 1 1}
+
+test size-kit-not-built {size on SG13G2 says that its sizing is not built yet and names the pending row} -body {
+    list [catch {mirlaw::size -kit ihp-sg13g2 -spec [file join $::root spec banba.tcl] -write 0} message] $message
+} -result {1 {sizing the block on ihp-sg13g2 is not built yet (the row mirlaw:size:ihp-sg13g2 of signoff/pending); kits sized so far: sky130A}}

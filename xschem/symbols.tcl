@@ -112,7 +112,7 @@ set formats {
     }
 }
 
-proc symbol {pins format template drawing {names 0}} {
+proc symbol {pins format template drawing {names 0} {size ""}} {
     set text "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
     append text "K {type=primitive\nformat=\"$format\"\ntemplate=\"$template\"}\nV {}\nS {}\nE {}\n"
     set counts {L 7 A 8 T 9}
@@ -135,7 +135,23 @@ proc symbol {pins format template drawing {names 0}} {
         }
     }
     append text "T {@name} -30 [expr {$top - 20}] 0 0 0.2 0.2 {}\n"
+    if {$size ne ""} {
+        # The instance's size, shown beside its name
+        append text "T {$size} 25 -12 0 0 0.15 0.15 {}\n"
+    }
     return $text
+}
+
+# The size text of a kit's symbol, from the attributes its format reads:
+# W/L in um, or the width of a stack
+proc size_text {format} {
+    if {[regexp {w=(@W_\w+) l=(@L_\w+)} $format -> width length]} {
+        return "$width/$length"
+    }
+    if {[regexp {w=(@W_\w+)} $format -> width]} {
+        return "w=$width"
+    }
+    return ""
 }
 
 dict for {kit kinds} $formats {
@@ -143,7 +159,7 @@ dict for {kit kinds} $formats {
     dict for {kind format} $kinds {
         set handle [open [file join $here symbols $kit $kind.sym] w]
         puts -nonewline $handle [symbol [dict get $shapes $kind] $format [dict get $templates $kind] \
-            [dict get $drawings $kind] [expr {$kind in {mirror bjt_array}}]]
+            [dict get $drawings $kind] [expr {$kind in {mirror bjt_array}}] [size_text $format]]
         close $handle
     }
 }

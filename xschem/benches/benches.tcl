@@ -11,7 +11,7 @@ lappend auto_path [file join $root lib]
 package require mirlaw
 
 set kit [mirlaw::kit sky130A]
-set spec [source [file join $root spec banba.tcl]]
+set spec [dict create sky130A [mirlaw::read_spec [file join $root spec banba.tcl] sky130A]]
 set vref [dict get $spec sky130A vref]
 set voltages [mirlaw::bench_voltages xdut $mirlaw::block_nets vref]
 set supply v(vdd)
@@ -41,7 +41,7 @@ proc schematic {name source control {guesses ""}} {
     append text "C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}\n"
     append text "C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}\n"
     set code "\n$guesses\n$options.control\n$control.endc\n"
-    append text "C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value=\"[quoted $code]\"}\n"
+    append text "C {code.sym} 0 120 0 0 {name=control only_toplevel=false value=\"[quoted $code]\"}\n"
     set handle [open [file join $out $name.sch] w]
     puts -nonewline $handle $text
     close $handle

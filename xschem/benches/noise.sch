@@ -12,7 +12,7 @@ C {banba.sym} 200 0 0 0 {name=xdut}
 C {lab_pin.sym} 160 -20 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}
-C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
+C {code.sym} 0 120 0 0 {name=control only_toplevel=false value="
 .nodeset v(xdut.g)=\\\{vdd-1.6\\\} v(xdut.x)=0.93 v(xdut.y)=0.935 v(xdut.a)=0.707 v(xdut.b)=0.707 v(xdut.at)=0.608 v(xdut.bt)=0.608 v(xdut.e2)=0.657 v(xdut.t)=1.63 v(xdut.s5)=0.017 v(xdut.tb)=\\\{vdd-1.0\\\} v(xdut.nb)=0.778 v(xdut.sn)=1.4 v(xdut.sd)=0 v(xdut.su1)=\\\{vdd-0.8\\\} v(xdut.su2)=\\\{vdd-0.4\\\} v(xdut.sh)=1.4
 .option reltol=1e-5
 .control

@@ -12,7 +12,7 @@ C {banba.sym} 200 0 0 0 {name=xdut}
 C {lab_pin.sym} 160 -20 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 160 20 0 0 {name=l4 lab=GND}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vref}
-C {code_shown.sym} 0 120 0 0 {name=control only_toplevel=false value="
+C {code.sym} 0 120 0 0 {name=control only_toplevel=false value="
 .param tramp=10u ns=1 tguess=0
 .nodeset v(xdut.g)=\\\{ns*(vdd-1.6)\\\} v(xdut.x)=\\\{ns*(0.93 + -0.0011 * tguess)\\\} v(xdut.y)=\\\{ns*(0.935 + -0.0011 * tguess)\\\} v(xdut.a)=\\\{ns*(0.707 + -0.00197 * tguess)\\\} v(xdut.b)=\\\{ns*(0.707 + -0.00197 * tguess)\\\} v(xdut.at)=\\\{ns*(0.608 + -0.00168 * tguess)\\\} v(xdut.bt)=\\\{ns*(0.608 + -0.00168 * tguess)\\\} v(xdut.e2)=\\\{ns*(0.657 + -0.00213 * tguess)\\\} v(xdut.t)=\\\{ns*(1.63 + -0.0036 * tguess)\\\} v(xdut.s5)=\\\{ns*(0.017)\\\} v(xdut.tb)=\\\{ns*(vdd-1.0 + 0.0019 * tguess)\\\} v(xdut.nb)=\\\{ns*(0.778 + -0.0016 * tguess)\\\} v(xdut.sn)=\\\{ns*(1.4 + -0.0004 * tguess)\\\} v(xdut.sd)=\\\{ns*(0)\\\} v(xdut.su1)=\\\{ns*(vdd-0.8)\\\} v(xdut.su2)=\\\{ns*(vdd-0.4)\\\} v(xdut.sh)=\\\{ns*(1.4 + -0.0012 * tguess)\\\}
 .option reltol=1e-5

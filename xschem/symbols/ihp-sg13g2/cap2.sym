@@ -13,3 +13,4 @@ L 4 0 5 0 30 {}
 B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
 B 5 -2.5 27.5 2.5 32.5 {name=n dir=inout}
 T {@name} -30 -50 0 0 0.2 0.2 {}
+T {@W_sg13g2/@L_sg13g2} 25 -12 0 0 0.15 0.15 {}

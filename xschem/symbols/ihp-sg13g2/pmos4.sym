@@ -22,3 +22,4 @@ B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=inout}
 B 5 17.5 -32.5 22.5 -27.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=inout}
 T {@name} -30 -50 0 0 0.2 0.2 {}
+T {@W_sg13g2/@L_sg13g2} 25 -12 0 0 0.15 0.15 {}

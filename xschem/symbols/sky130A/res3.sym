@@ -19,3 +19,4 @@ B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
 B 5 -2.5 27.5 2.5 32.5 {name=n dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=b dir=inout}
 T {@name} -30 -50 0 0 0.2 0.2 {}
+T {@W_sky130/@L_sky130} 25 -12 0 0 0.15 0.15 {}

@@ -2,13 +2,13 @@
 
 mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows; of the project's own rows it misses the start-up peak and the start-up's idle current, and its loop reaches 8 kHz at all but one corner (each listed on signoff/pending). The stretch row psrr_1k is met at every corner (42.4 dB at worst, sf_hot_2v0_rlow, `signoff sim signoff/banba_sky130.toml psrr --schematic --samples 0` at commit 297ba87), and the test `psrr-schematic` holds it. Its two matched cells are laid out and signed off.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `bin/mirlaw help` lists the commands, and `bin/mirlaw help COMMAND` or `bin/mirlaw COMMAND -h` a command's options with their defaults; long runs print each step, deck and bench on stderr as they go. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows; of the project's own rows it misses the start-up peak and the start-up's idle current, and its loop reaches 8 kHz at all but one corner (each listed on signoff/pending). The stretch row psrr_1k is met at every corner (42.4 dB at worst, sf_hot_2v0_rlow, `signoff sim signoff/banba_sky130.toml psrr --schematic --samples 0` at commit 297ba87), and the test `psrr-schematic` holds it. Its two matched cells are laid out and signed off.
 
 ## Characterize
 
     bin/mirlaw characterize -kit sky130A -dev pfet_g5v0d10v5 -currents {1n 10n 100n 1u 10u} -areas {1 4 16}
 
-For each area a unit pair is simulated under the kit's mismatch models, as a mirror (dI/I at equal gate or base voltage) and as an offset pair (dV at equal current). A MOS or resistor unit keeps its W/L as it grows, and a bipolar unit of area n is n separate devices. The fit at each current is sigma = A / sqrt(WL) through the origin, with the free-intercept line and the residual beside it. Options `-samples` (default 200) and `-seed` (default 1) fix the run, and `-out` writes the table elsewhere than `tables/<kit>/<dev>.tcl`. Without `-currents` or `-areas` the device's own lists in `kits/` are used.
+For each area a unit pair is simulated under the kit's mismatch models, as a mirror (dI/I at equal gate or base voltage) and as an offset pair (dV at equal current). A MOS or resistor unit keeps its W/L as it grows, and a bipolar unit of area n is n separate devices. The fit at each current is sigma = A / sqrt(WL) through the origin, with the free-intercept line and the residual beside it. Options `-samples` (default 200) and `-seed` (default 1) fix the run, and `-out FILE` writes the table elsewhere than `tables/<kit>/<dev>.tcl`. Without `-currents` or `-areas` the device's own lists in `kits/` are used. The tables under `tables/` are the committed ones that `size` reads, each written by `make tables` from its device's own lists (the command above is that run for pfet_g5v0d10v5); a run that would replace one with other currents or areas says so on stderr before it starts, so give such a run `-out FILE`. Currents take SPICE's forms: a number with an optional scale (f p n u m k meg) and, after a scale, the unit A (8n, 8nA, 0.8u or 8e-9). The device-card tests read copies of the tables in `tests/fixtures/tables`, so a run of your own does not change them.
 
 A list can be typed in braces as above, or quoted as one word (`-currents "1n 10n 100n 1u 10u"`). Each table begins with the command that wrote it, quoted for bash, so that line can be pasted to repeat the run.
 
@@ -39,7 +39,7 @@ The tests alone:
 
     bin/mirlaw size -kit sky130A -spec spec/banba.tcl
 
-`spec/banba.tcl` holds the targets per kit (VREF, branch current, the 1:8 ratio, the target sigma of VREF, the area limit, the supply and temperature ranges). `size` works in these steps, each in its own file of `lib/`.
+`spec/banba.tcl` holds the targets per kit, read as data and never run (each kit's name and its entry of keys and values in braces; a bracket, a dollar sign, a backslash or a semicolon is refused with its line, as is a brace left open) (VREF, branch current, the 1:8 ratio, the target sigma of VREF, the area limit, the supply and temperature ranges). `size` works in these steps, each in its own file of `lib/`.
 
 | Step | File | What it gives |
 |---|---|---|
@@ -64,7 +64,7 @@ The headroom rules hold at every point. A rule just past its bound stops `size`.
 
 The second stage is accepted when the `loop` bench gives 50 degrees and 8 kHz at every corner of the lock, `tc` 25 ppm/C or less and `dc` 150 mV of MN5 VDS and tail VSD, all with C_X within the area limit. A stage that meets all but the frequency is kept only when no tail meets them all, and then the slowest corner is printed. Every corner must give every figure, so a bench that gives none at one corner fails the step. `size` prints each corner's start-up budget from the loop's unity-gain frequency, a release at 30 us with 30 % error and then linear settling to 1 %. MPD is one short device whose current is read from the point decks, and C_X is drawn in both MIM layers of the kit, counted at 2.8 fF/um2 of footprint.
 
-`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees and 25 ppm/C at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/`. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`. `-record FILE` writes every simulation result of the run to FILE, keyed by the SHA-256 of all that the simulation reads (a point deck with the kit's ngspice init file; a bench through signoff with its corners and every file of the tree, and for the loop bench its script, `lib/loop.tcl`, `lib/benches.tcl`, `lib/kits.tcl` and the kit file), and `-replay FILE` takes a result from FILE wherever its key is there and simulates the rest. `size-regenerates` replays `tests/cases/size_replay_sky130A.txt`, which `make size-record` writes from a full search, so that CI simulates only what changed since; the kit's model files and the tools are not part of the key, so the record is written again when either changes.
+`size` fails before writing anything when no form holds the headroom, when no second stage reaches 50 degrees and 25 ppm/C at every corner within the area limit, when the area estimate passes the limit, or when the predicted sigma misses the target by more than 2 %. `-out DIR` writes the files into DIR instead of the repository, and `-write 0` writes none of them, leaving only the runs in `build/size/<kit>/run-<process>-<count>/`, a new folder for each run, which size names on stderr as it starts; an earlier run's folder is never deleted. The spec's values, these options and the block's coefficient tables are checked before the first simulation, and a bad value is refused with its key and file. The committed files are held equal to a fresh run by the test `size-regenerates`. `-record FILE` writes every simulation result of the run to FILE, keyed by the SHA-256 of all that the simulation reads (a point deck with the kit's ngspice init file; a bench through signoff with its corners and every file of the tree, and for the loop bench its script, `lib/loop.tcl`, `lib/benches.tcl`, `lib/kits.tcl` and the kit file), and `-replay FILE` takes a result from FILE wherever its key is there and simulates the rest. `size-regenerates` replays `tests/cases/size_replay_sky130A.txt`, which `make size-record` writes from a full search, so that CI simulates only what changed since; the kit's model files and the tools are not part of the key, so the record is written again when either changes.
 
 The block has one topology for both kits, drawn by hand in `xschem/banba.sch` with the bias, the error amplifier and the core from left to right and the start-up below. Each instance carries `W_sky130`, `L_sky130`, `W_sg13g2` and `L_sg13g2`, and `size` rewrites only the attributes of its kit, never the drawing. The symbols in `xschem/symbols/<kit>/` (typed out by `xschem/symbols.tcl`, with the supply marks `xschem/supply_vdd.sym` and `xschem/supply_vss.sym`) read only their own kit's pair, and the kit's `xschemrc` selects them. The SG13G2 sizes are placeholders until that kit is sized.
 
