@@ -55,8 +55,13 @@ proc mirlaw::replay_stop {} {
 }
 
 # sha256sum of coreutils, about three hundred times faster than the Tcl
-# package on a deck of 1 MB, hashes the UTF-8 bytes of the text
+# package on a deck of 1 MB, hashes the UTF-8 bytes of the text. With no
+# record to read or write, nothing is hashed and the key is empty.
 proc mirlaw::replay_key {parts} {
+    variable replay
+    if {[dict size [dict get $replay entries]] == 0 && [dict get $replay record] eq ""} {
+        return ""
+    }
     if {[auto_execok sha256sum] eq ""} {
         error "sha256sum is not installed"
     }
@@ -78,7 +83,7 @@ proc mirlaw::replay_key {parts} {
 proc mirlaw::replay_get {key target} {
     variable replay
     upvar 1 $target result
-    if {[dict exists $replay entries $key]} {
+    if {$key ne "" && [dict exists $replay entries $key]} {
         set result [dict get $replay entries $key]
         dict incr replay hits
         return 1
@@ -91,7 +96,7 @@ proc mirlaw::replay_get {key target} {
 proc mirlaw::replay_put {key result} {
     variable replay
     set path [dict get $replay record]
-    if {$path ne "" && ![dict exists $replay written $key]} {
+    if {$key ne "" && $path ne "" && ![dict exists $replay written $key]} {
         dict set replay written $key 1
         set handle [open $path a]
         puts $handle [list $key $result]

@@ -73,7 +73,11 @@ test replay-record-missing {a record that does not exist is refused} -body {
     list [catch {mirlaw::replay_start [file join $::scratch none.txt] ""} message] [string match "*does not exist" $message]
 } -result {1 1}
 
-test replay-key-parts {the key changes with any part, and not with a repeat} -body {
+test replay-key-parts {the key changes with any part, and not with a repeat} -setup {
+    mirlaw::replay_start "" [file join $::scratch keys.txt]
+} -cleanup {
+    mirlaw::replay_stop
+} -body {
     list [expr {[mirlaw::replay_key {a b}] eq [mirlaw::replay_key {a b}]}] \
         [expr {[mirlaw::replay_key {a b}] eq [mirlaw::replay_key {a c}]}] \
         [expr {[mirlaw::replay_key {{a b} c}] eq [mirlaw::replay_key {a {b c}}]}]
@@ -84,3 +88,9 @@ test run-decks-progress {each deck that ends is named on stderr with the count s
     mirlaw::run_decks $replay_kit [file join $scratch progress] [dict create one [divider_deck 1] two [divider_deck 2]]
     return
 } -errorOutput {*mirlaw: progress/* done, 1 of 2*mirlaw: progress/* done, 2 of 2*} -match glob
+
+test replay-off-no-key {without a record to read or write, no key is computed and nothing is kept} -body {
+    mirlaw::replay_stop
+    set key [mirlaw::replay_key {run_decks a b}]
+    list $key [mirlaw::replay_get $key lines] [mirlaw::replay_stop]
+} -result {{} 0 {0 1}}
