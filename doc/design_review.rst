@@ -56,7 +56,7 @@ Findings
      - At ss, -40 C the core stops pulling itself up below about 0.48 uA, and with MP2 0.33 % above MP1 the amplifier reads "current too high" for every VREF below 0.29 V, so a start-up that releases at half of VREF lets the part fall back or chatter.
      - high
      - The start-up senses the core current through a copy on G against a sink of about 0.7 times the design current, with hysteresis. The zero_state_mc row holds each of 20 mismatch samples at ss_cold and ff_cold to the zero-state limit.
-     - Open. The ``startup`` bench and the zero_state_mc row run (20 samples at ss_cold and ff_cold), but the start-up circuit is not redesigned and misses at every corner (see case 1 of the second review below). Not built yet: start-up runs of the crossings outside CI.
+     - Open. The ``startup`` bench and the zero_state_mc row run (20 samples at ss_cold and ff_cold), but the start-up circuit is not redesigned and misses startup_time at six of the nine corners (``signoff/pending``). The start-up never settles at the cold crossings named on ``signoff/pending``.
    * - 7
      - The 30 % proof at 40 samples cannot tell right from wrong
      - At 40 samples the Monte Carlo sigma lies within 0.78 to 1.22 of its true value (95 %). A predictor missing the amplifier term passes for 82 % of seeds, and a perfect one fails for 2 %.
@@ -104,7 +104,7 @@ Findings
      - X starts at 0 V and must climb 0.86 V through C_X from a tail that is fed from G, which takes at least 0.86 V x 100 pF / 0.42 uA = 205 us, and at 2.0 V, ss, -40 C VREF swung between 0.41 and 1.0 V or sat near 0.45 V for 600 us.
      - high
      - While the core current is below the sink, the start-up also charges X toward a replica of MN5's gate voltage. C_X is sized so that X reaches its operating point within about 30 us.
-     - Open. The ``startup`` bench runs at every corner, and the schematic still charges X through MSX toward its own gate less a threshold (``mirlaw:miss:startup-x-replica``). From every node at 0 V no corner settles within 100 us (see case 1 of the second review).
+     - Open. The ``startup`` bench runs at every corner, and the schematic still charges X through MSX toward its own gate less a threshold (``mirlaw:miss:startup-x-replica``). From every node at 0 V it settles within 100 us at three of the nine corners (``signoff/pending``).
    * - 15
      - The G-pole rule contradicts the current table
      - With 0.6 uA for amplifier and start-up and 0.5 uA of it in the pair, MPD gets at most 0.1 uA, and at gm/ID of 8.3 with 19 pF on G the pole sits at 7.4 kHz, below 17 kHz.

@@ -1,8 +1,8 @@
 # mirlaw
 
-mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
+mirlaw sizes one sub-1 V current-mode (Banba) bandgap reference by the law of area (Pelgrom) and proves the result on two open PDKs, SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). The block runs from a 2.0 to 3.6 V supply. VREF is unbuffered, with a source resistance of about R3 (the resistor from VREF to VSS), so it may drive only a gate; any DC load moves it. Its matched parts are drawn by Magic Tcl procedures and judged by `signoff`.
 
-`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `bin/mirlaw help` lists the commands, and `bin/mirlaw help COMMAND` or `bin/mirlaw COMMAND -h` a command's options with their defaults; long runs print each step, deck and bench on stderr as they go. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows; of the project's own rows it misses the start-up peak and the start-up's idle current, and its loop reaches 8 kHz at all but one corner (each listed on signoff/pending). The stretch row psrr_1k is met at every corner (42.4 dB at worst, sf_hot_2v0_rlow, `signoff sim signoff/banba_sky130.toml psrr --schematic --samples 0` at commit 297ba87), and the test `psrr-schematic` holds it. Its two matched cells are laid out and signed off.
+`mirlaw characterize` fits the kits' mismatch models against 1/sqrt(WL), and `mirlaw size` sizes the block from those coefficients and hand equations. `bin/mirlaw help` lists the commands, and `bin/mirlaw help COMMAND` or `bin/mirlaw COMMAND -h` a command's options with their defaults; long runs print each step, deck and bench on stderr as they go. `mirlaw check` holds the prediction against Monte Carlo and against the block itself. On SKY130 the block's schematic is sized and meets the rows of the specification at every corner of the lock, except the three start-up rows. At ss_cold, ff_cold and ss_cold_2v0_rlow, and at the cold crossings named on signoff/pending (tt at 2.0 V and 27 C among them), the block never settles after power-up, so its other figures there describe an operating point that it does not reach. Of the project's own rows it misses the start-up peak and the start-up's idle current, and its loop reaches 8 kHz at all but one corner (each listed on signoff/pending). The stretch row psrr_1k is met at every corner (42.4 dB at worst, sf_hot_2v0_rlow, `signoff sim signoff/banba_sky130.toml psrr --schematic --samples 0` at commit 297ba87), and the test `psrr-schematic` holds it. Its two matched cells are laid out and signed off.
 
 ## Characterize
 
@@ -95,7 +95,7 @@ The benches hold the block to the rows of the specification. signoff runs each o
 | `loop` | two ac runs through a probe in net G | `pm_deg`, `gain_db` (at 0.01 Hz), `ugf_hz` |
 | `psrr` | ac of 1 V on the supply, at 1 kHz | `psrr_1k_db` |
 | `noise` | `.noise` at VREF, integrated from 0.1 to 10 Hz | `vn_uvrms` |
-| `startup` | two transients of 200 us from every node at 0 V, one with the supply ramped in 10 us and one from the zero-current state with the supply up (ramped in 100 ns), 0.1 us maximum step | `t_settle_us`, the last time VREF leaves 1 % of the run's own operating point; `zero_err_pct`, its error at 100 us; `vref_peak_v` |
+| `startup` | two transients of 200 us from every node at 0 V, one with the supply ramped in 10 us and one from the zero-current state with the supply up (ramped in 100 ns), 0.1 us maximum step | `t_settle_us`, the last time VREF leaves 1 % of the run's own operating point (a run still outside 1 % at 200 us reads 200, which does not tell a late settle from one that never comes); `zero_err_pct`, its error at 100 us; `vref_peak_v` |
 
 The deck benches are xschem schematics in `xschem/benches/`, typed out by `xschem/benches/benches.tcl` from the control code in `lib/benches.tcl`; edit those and run the script again rather than editing a bench by hand.
 
